@@ -1,0 +1,32 @@
+* escflash SEG-toggle bench (design review DR8): TEST high, the input on code 6's centre, SEG changed
+* 1.4 ns after each clock fall, inside the conversion in flight (past CKBF's fall). meas/post.py prints
+* mixed_codes: conversions whose code is neither wholly the old segment's nor wholly the new one's.
+.include ../netlist/escflash.spice
+.include seg_toggle_input.inc
+
+vdd vdd 0 {vdd}
+vrefh_src refh_src 0 {vrefh}
+rrefh refh_src vrefh {rs_ref}
+vrefl_src refl_src 0 {vrefl}
+rrefl refl_src vrefl {rs_ref}
+vclk_src clk_src 0 pulse({vdd} 0 {0.5/fclk - 25p} 50p 50p {0.5/fclk - 50p} {1/fclk})
+rclk clk_src clk {rs_clk}
+rin vsrc vin {rs_in}
+
+xdut vdd 0 vrefh vrefl vin clk test seg1 seg0 d3 d2 d1 d0 escflash
+cd3 d3 0 10f
+cd2 d2 0 10f
+cd1 d1 0 10f
+cd0 d0 0 10f
+
+.ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.c3)=0 v(xdut.f1)=0 v(xdut.f2)=0 v(xdut.f3)=0
+
+.tran 10p {16/fclk} 0 40p
+.control
+save v(d3) v(d2) v(d1) v(d0)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
