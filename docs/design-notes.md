@@ -19,3 +19,15 @@ run that made them (bench, corner, and the signoff command). Budget moves betwee
   plan's FRZ also carried.
 - **The decode samples TEST and SEG on CKR** (the buffered clock), not on the CLK pin, to keep the pin's load
   to one buffer.
+
+## Failures met, still open
+
+- **Mux settling misses its budget** (design review DR5; second review, case 4). In the run
+  `signoff run -j 8 signoff/escflash.toml` of 2026-12-22, the worst error 550 ps after the selects turn on was
+  1.83 LSB at slow and 0.98 LSB at best, against 0.1 LSB. That bench has all three muxes switching together
+  on the shared ladder. The cause is not analysed yet. The first cut of escflash_mux4 has NMOS 4 um and
+  PMOS 1 um per gate, a PMOS that is weak near the top of the range. The fix is open: wider gates or a lower
+  C_Y, and possibly a later CKBF.
+- **Comparator decision too slow at the top of the range** (design review DR7). The same run gives 1005 ps at
+  1 mV overdrive at slow, against 400 ps. The cause is not analysed yet. The suspect is the PMOS input pair's
+  headroom at VH = 0.45 V and 1.08 V, as DR7 predicted. The fix is open.
