@@ -19,6 +19,11 @@ import numpy as np
 from . import adc, stimulus
 
 
+# After TRK has fallen through 10 % of VDD, the T/H's dummies (gates driven through escflash_th's local
+# inverters, about 25 ps behind TRK) still have to switch before VH is the held value.
+HOLD_SETTLE = 30e-12
+
+
 class BenchError(RuntimeError):
     """What the deck wrote can't give the figure."""
 
@@ -111,9 +116,11 @@ def step(folder):
     print("expected: " + " ".join(str(levels[i][0]) for i in counted))
     print("codes:    " + " ".join(str(codes[i]) for i in counted))
     # Design review DR1 and the second review's case 2: VH when the fine comparators start to decide,
-    # against VH when it was sampled, over every counted conversion (all 12 segment changes).
+    # against VH as held once the T/H's switch has shut (TRK through 10 % of VDD, plus HOLD_SETTLE for the
+    # dummies, whose gates follow TRK through an inverter), over every counted conversion (all 12 segment
+    # changes). Read at TRK's mid-fall, VH is still inside the switch's own edge, not yet the held value.
     period = 1 / fclk
-    t_hold = [stimulus_time(table, "trk", period, i, falling=True) for i in counted]
+    t_hold = [stimulus_time(table, "trk", period, i, falling=True, level=0.1) + HOLD_SETTLE for i in counted]
     t_fine = [stimulus_time(table, "ckbf", period, i, falling=True) for i in counted]
     vh_hold = sample(table, "vh", t_hold)
     vh_fine = sample(table, "vh", t_fine)
@@ -122,19 +129,20 @@ def step(folder):
     print("vh_kick_by_conversion_lsb: " + " ".join(f"{value:+.3f}" for value in kick))
 
 
-def stimulus_time(table, name, period, n, falling):
-    """The time at which a logic column crosses vdd/2 within conversion n (from its clock fall to the next rise)."""
+def stimulus_time(table, name, period, n, falling, level=0.5):
+    """The time at which a logic column crosses level * vdd within conversion n (from its clock fall to the next rise)."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = table["time"], column(table, name, f"v({name})")
     start, end = period / 2 + n * period - 0.1 * period, (n + 1) * period
     inside = (time >= start) & (time <= end)
     t, v = time[inside], wave[inside]
-    above = v > vdd / 2
+    threshold = level * vdd
+    above = v > threshold
     crossings = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
     if not crossings.size:
         raise BenchError(f"{name.upper()} does not {'fall' if falling else 'rise'} in conversion {n}")
     i = crossings[0]
-    return float(t[i] + (vdd / 2 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    return float(t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
 def testmode(folder):

@@ -73,3 +73,31 @@ def test_undecided_output_is_an_error(tmp_path, corner):
     table["v(d0)"][:] = VDD / 2
     with pytest.raises(post.BenchError, match="no logic level"):
         post.read_codes(table, 3, T, VDD)
+
+
+def test_step_post_reads_the_kick_from_the_held_value(tmp_path, corner, capsys):
+    """VH dips inside TRK's own edge (the switch's feedthrough) and is then held; 1.2 ns later it is 2 mV
+    higher. The kick is those 2 mV (0.08 LSB), not the larger change from the value inside the edge."""
+    levels = stimulus.step_levels()
+    codes = [code for code, _ in levels]
+
+    def trk(t):
+        # falls from VDD to 0 in 50 ps starting at each clock fall T/2 + n T, rises again at (n + 1) T
+        phase = np.mod(t, T)
+        return np.where(phase < T / 2, VDD, np.clip(VDD * (1 - (phase - T / 2) / 50e-12), 0, VDD))
+
+    def ckbf(t):
+        phase = np.mod(t, T)
+        return np.where((phase > T / 2 + 1.2e-9) & (phase < T - 10e-12), 0.0, VDD)
+
+    def vh(t):
+        phase = np.mod(t, T)
+        dip = np.where((phase > T / 2) & (phase < T / 2 + 50e-12), -0.01, 0.0)
+        later = np.where(phase > T / 2 + 1.0e-9, 0.002, 0.0)
+        return 0.25 + dip + later
+
+    record(codes, tmp_path / "codes.txt", extra={"vh": vh, "trk": trk, "ckbf": ckbf})
+    assert post.main(["step", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert figures["code_errors"] == "0"
+    assert float(figures["vh_kick_lsb"]) == pytest.approx(0.002 / adc.LSB, abs=0.005)
