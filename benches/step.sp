@@ -26,7 +26,11 @@ cd0 d0 0 10f
 
 .ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.c3)=0 v(xdut.f1)=0 v(xdut.f2)=0 v(xdut.f3)=0
 
-.tran 10p {20/fclk} 0 40p
+* Simulation speed (design review DR11): reltol 1e-3 and the KLU solver here, against the configuration's 1e-4,
+* take a conversion about three times faster; VH held at sampling moved by under 1 mV (0.04 LSB), the same for
+* every code, in the comparison recorded in doc/design-notes.md.
+.options reltol=1e-3 klu
+.tran 10p {20/fclk} 0 100p
 .control
 save v(d3) v(d2) v(d1) v(d0) v(xdut.vh) v(xdut.trk) v(xdut.ckbf)
 run

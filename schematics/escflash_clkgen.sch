@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=TRKN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
-T {W 10u: TRKN's rise is TRK's fall, the sampling edge} 1120 70 0 0 0.15 0.15 {}
+T {W 24u: TRKN's rise is TRK's fall, the sampling edge} 1120 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=TRKN}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=SELDB}
@@ -89,7 +89,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 800 0 0 {name=XD VDD=VDD VSS=VSS prefi
 C {devices/lab_pin.sym} 1160 800 0 0 {name=l41 lab=CLKB}
 C {devices/lab_pin.sym} 1240 800 0 1 {name=l42 lab=CLKD}
 T {inv_1: drives R1 (falls at CLK's fall)} 1120 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l43 lab=CLKD}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l44 lab=X1}
 T {rppd 0.5u x L: the coarse window, with MC1} 1720 870 0 0 0.15 0.15 {}
@@ -158,87 +158,103 @@ T {inv_4: the decode's freeze latches, ~15 fF} -80 2070 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2000 0 0 {name=XX3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 560 2000 0 0 {name=l83 lab=XB}
 C {devices/lab_pin.sym} 640 2000 0 1 {name=l84 lab=XBA}
-T {inv_1: two gates put SEL after FRZ} 520 2070 0 0 0.15 0.15 {}
+T {inv_1: six gates put SEL about 200 ps after FRZ at tt: the decode's count settles in that time after a late coarse decision} 520 2070 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 2000 0 0 {name=XX4 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1160 2000 0 0 {name=l85 lab=XBA}
-C {devices/lab_pin.sym} 1240 2000 0 1 {name=l86 lab=XB2}
+C {devices/lab_pin.sym} 1240 2000 0 1 {name=l86 lab=XBB}
 T {inv_1} 1120 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1800 2000 0 0 {name=XSP VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1740 1980 0 0 {name=l87 lab=XB2}
-C {devices/lab_pin.sym} 1740 2020 0 0 {name=l88 lab=CLK}
-C {devices/lab_pin.sym} 1860 2000 0 1 {name=l89 lab=SELP}
-T {nor2_2: SEL = CLK low and window over; CLK nearest the output} 1720 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2400 2000 0 0 {name=XS1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2360 2000 0 0 {name=l90 lab=SELP}
-C {devices/lab_pin.sym} 2440 2000 0 1 {name=l91 lab=SELQ}
-T {inv_4: also drives R2} 2320 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 2400 0 0 {name=XS2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} -40 2400 0 0 {name=l92 lab=SELQ}
-C {devices/lab_pin.sym} 40 2400 0 1 {name=l93 lab=SEL}
-T {inv_8: the decode's select gating, ~15 fF, edge <= 60 ps at slow} -80 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2400 0 0 {name=XSD1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 560 2400 0 0 {name=l94 lab=SEL}
-C {devices/lab_pin.sym} 640 2400 0 1 {name=l95 lab=SELD1}
-T {inv_1: SELDB lags SEL's fall by the decode's turn-off} 520 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 2400 0 0 {name=XSD2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 2400 0 0 {name=l96 lab=SELD1}
-C {devices/lab_pin.sym} 1240 2400 0 1 {name=l97 lab=SELD2}
-T {inv_1} 1120 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1800 2400 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1760 2400 0 0 {name=l98 lab=SELD2}
-C {devices/lab_pin.sym} 1840 2400 0 1 {name=l99 lab=SELDB}
-T {inv_2: drives MN2 and MP2, ~15 fF} 1720 2470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2400 2400 0 0 {name=R2 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2400 2370 0 0 {name=l100 lab=SELQ}
-C {devices/lab_pin.sym} 2400 2430 0 0 {name=l101 lab=Y1}
-T {rppd 0.5u x L: SEL to CKBF, the decode and mux settling} 2320 2470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MC2 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l102 lab=Y1}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l104 lab=VDD}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l105 lab=VDD}
-T {PMOS gate as C} -80 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MY1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 2770 0 1 {name=l106 lab=YR}
-C {devices/lab_pin.sym} 580 2800 0 0 {name=l107 lab=Y1}
-C {devices/lab_pin.sym} 620 2830 0 1 {name=l108 lab=VSS}
-C {devices/lab_pin.sym} 620 2800 0 1 {name=l109 lab=VSS}
-T {receiver NMOS 3u} 520 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=MY1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2830 0 1 {name=l110 lab=YR}
-C {devices/lab_pin.sym} 1180 2800 0 0 {name=l111 lab=Y1}
-C {devices/lab_pin.sym} 1220 2770 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} 1220 2800 0 1 {name=l113 lab=VDD}
-T {receiver PMOS 1u} 1120 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2800 0 0 {name=MFN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2770 0 1 {name=l114 lab=CKFN}
-C {devices/lab_pin.sym} 1780 2800 0 0 {name=l115 lab=YR}
-C {devices/lab_pin.sym} 1820 2830 0 1 {name=l116 lab=NF1}
-C {devices/lab_pin.sym} 1820 2800 0 1 {name=l117 lab=VSS}
-T {CKFN = not (CLKB and YR), low from YR's rise to CLK's rise: NAND of transistors; YR nearest the output (the timed fall)} 1720 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2800 0 0 {name=MFN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2770 0 1 {name=l118 lab=NF1}
-C {devices/lab_pin.sym} 2380 2800 0 0 {name=l119 lab=CLKB}
-C {devices/lab_pin.sym} 2420 2830 0 1 {name=l120 lab=VSS}
-C {devices/lab_pin.sym} 2420 2800 0 1 {name=l121 lab=VSS}
-T {CLKB: high since CLK's fall} 2320 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MFP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l122 lab=CKFN}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l123 lab=CLKB}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l124 lab=VDD}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l125 lab=VDD}
-T {W 6u: CLKB's fall is CKBF's rise at CLK's rise} -80 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MFP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 3230 0 1 {name=l126 lab=CKFN}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l127 lab=YR}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l128 lab=VDD}
-C {devices/lab_pin.sym} 620 3200 0 1 {name=l129 lab=VDD}
-T {W 2u: YR falls only while CLKB is low} 520 3270 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 1200 3200 0 0 {name=XB2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 3200 0 0 {name=l130 lab=CKFN}
-C {devices/lab_pin.sym} 1240 3200 0 1 {name=l131 lab=CKFB}
-T {inv_8: taper to inv_16} 1120 3270 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 3200 0 0 {name=XB3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1760 3200 0 0 {name=l132 lab=CKFB}
-C {devices/lab_pin.sym} 1840 3200 0 1 {name=l133 lab=CKBF}
-T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 1720 3270 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 2000 0 0 {name=XX5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1760 2000 0 0 {name=l87 lab=XBB}
+C {devices/lab_pin.sym} 1840 2000 0 1 {name=l88 lab=XBC}
+T {inv_1} 1720 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 2000 0 0 {name=XX6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 2360 2000 0 0 {name=l89 lab=XBC}
+C {devices/lab_pin.sym} 2440 2000 0 1 {name=l90 lab=XBD}
+T {inv_1} 2320 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=XX7 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 2400 0 0 {name=l91 lab=XBD}
+C {devices/lab_pin.sym} 40 2400 0 1 {name=l92 lab=XBE}
+T {inv_1} -80 2470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2400 0 0 {name=XX8 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 2400 0 0 {name=l93 lab=XBE}
+C {devices/lab_pin.sym} 640 2400 0 1 {name=l94 lab=XB2}
+T {inv_1} 520 2470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1200 2400 0 0 {name=XSP VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1140 2380 0 0 {name=l95 lab=XB2}
+C {devices/lab_pin.sym} 1140 2420 0 0 {name=l96 lab=CLK}
+C {devices/lab_pin.sym} 1260 2400 0 1 {name=l97 lab=SELP}
+T {nor2_2: SEL = CLK low and window over; CLK nearest the output} 1120 2470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1800 2400 0 0 {name=XS1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1760 2400 0 0 {name=l98 lab=SELP}
+C {devices/lab_pin.sym} 1840 2400 0 1 {name=l99 lab=SELQ}
+T {inv_4: also drives R2} 1720 2470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 2400 0 0 {name=XS2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 2360 2400 0 0 {name=l100 lab=SELQ}
+C {devices/lab_pin.sym} 2440 2400 0 1 {name=l101 lab=SEL}
+T {inv_8: the decode's select gating, ~15 fF, edge <= 60 ps at slow} 2320 2470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2800 0 0 {name=XSD1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 2800 0 0 {name=l102 lab=SEL}
+C {devices/lab_pin.sym} 40 2800 0 1 {name=l103 lab=SELD1}
+T {inv_1: SELDB lags SEL's fall by the decode's turn-off} -80 2870 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2800 0 0 {name=XSD2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 2800 0 0 {name=l104 lab=SELD1}
+C {devices/lab_pin.sym} 640 2800 0 1 {name=l105 lab=SELD2}
+T {inv_1} 520 2870 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 2800 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1160 2800 0 0 {name=l106 lab=SELD2}
+C {devices/lab_pin.sym} 1240 2800 0 1 {name=l107 lab=SELDB}
+T {inv_2: drives MN2 and MP2, ~15 fF} 1120 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R2 w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 2770 0 0 {name=l108 lab=SELQ}
+C {devices/lab_pin.sym} 1800 2830 0 0 {name=l109 lab=Y1}
+T {rppd 0.5u x L: SEL to CKBF, the decode and mux settling} 1720 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=MC2 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 2800 0 0 {name=l110 lab=Y1}
+C {devices/lab_pin.sym} 2420 2770 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 2420 2830 0 1 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 2420 2800 0 1 {name=l113 lab=VDD}
+T {PMOS gate as C} 2320 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MY1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l114 lab=YR}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l115 lab=Y1}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l117 lab=VSS}
+T {receiver NMOS 3u} -80 3270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MY1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 3230 0 1 {name=l118 lab=YR}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l119 lab=Y1}
+C {devices/lab_pin.sym} 620 3170 0 1 {name=l120 lab=VDD}
+C {devices/lab_pin.sym} 620 3200 0 1 {name=l121 lab=VDD}
+T {receiver PMOS 1u} 520 3270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MFN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3170 0 1 {name=l122 lab=CKFN}
+C {devices/lab_pin.sym} 1180 3200 0 0 {name=l123 lab=YR}
+C {devices/lab_pin.sym} 1220 3230 0 1 {name=l124 lab=NF1}
+C {devices/lab_pin.sym} 1220 3200 0 1 {name=l125 lab=VSS}
+T {CKFN = not (CLKB and YR), low from YR's rise to CLK's rise: NAND of transistors; YR nearest the output (the timed fall)} 1120 3270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3200 0 0 {name=MFN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3170 0 1 {name=l126 lab=NF1}
+C {devices/lab_pin.sym} 1780 3200 0 0 {name=l127 lab=CLKB}
+C {devices/lab_pin.sym} 1820 3230 0 1 {name=l128 lab=VSS}
+C {devices/lab_pin.sym} 1820 3200 0 1 {name=l129 lab=VSS}
+T {CLKB: high since CLK's fall} 1720 3270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3200 0 0 {name=MFP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 3230 0 1 {name=l130 lab=CKFN}
+C {devices/lab_pin.sym} 2380 3200 0 0 {name=l131 lab=CLKB}
+C {devices/lab_pin.sym} 2420 3170 0 1 {name=l132 lab=VDD}
+C {devices/lab_pin.sym} 2420 3200 0 1 {name=l133 lab=VDD}
+T {W 6u: CLKB's fall is CKBF's rise at CLK's rise} 2320 3270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MFP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l134 lab=CKFN}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l135 lab=YR}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l136 lab=VDD}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l137 lab=VDD}
+T {W 2u: YR falls only while CLKB is low} -80 3670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 3600 0 0 {name=XB2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 3600 0 0 {name=l138 lab=CKFN}
+C {devices/lab_pin.sym} 640 3600 0 1 {name=l139 lab=CKFB}
+T {inv_8: taper to inv_16} 520 3670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1200 3600 0 0 {name=XB3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1160 3600 0 0 {name=l140 lab=CKFB}
+C {devices/lab_pin.sym} 1240 3600 0 1 {name=l141 lab=CKBF}
+T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 1120 3670 0 0 0.15 0.15 {}
