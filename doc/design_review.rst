@@ -1,0 +1,143 @@
+Design review: findings and the runs that show them
+===================================================
+
+One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
+(DR12 to DR15) and of the second review's cases 1 to 4, in the project's own words. A figure names its run:
+"CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-22 (its table
+is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` of the same
+day. Every figure is on schematics: the core is not drawn yet (the pending list's extracted_core).
+
+Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs time or clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 26 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Figure and status
+   * - DR1
+     - Kick of the coarse input pairs left on the floating hold node shifts the fine decision.
+     - high
+     - Tails always on, NMOS resets steer the current; coarse comparators back in reset (CKBC = FRZ) before
+       CKBF's fall.
+     - ``step`` at tt: VH at CKBF's fall minus VH held at sampling, over all 12 segment changes
+       (row dr1_vh_kick).
+     - 0.08 LSB at tt against 0.05 (CI): unmet, listed. The coarse pairs' source node recovers over about
+       1 ns after reset.
+   * - DR2
+     - The same kick on references of unequal impedance gives tap-dependent offsets.
+     - medium
+     - Isolation devices between pair and latch; the offset bench drives the reference through the middle
+       tap's ladder resistance and one mux gate.
+     - ``offset``: mean over 30 samples per vcm (row dr2_offset_mean, printed).
+     - About -9 mV at each vcm (CI): a common shift of every threshold, printed; the pedestal of the held
+       input explains about 2.5 mV of it, the rest is not traced yet.
+   * - DR3
+     - A switched tail makes the trip point depend on the previous sample.
+     - high
+     - Continuous tail: the reset state is a DC state.
+     - ``offset``: trip point after a conversion at 0.05 V against one at 0.45 V (row dr3_memory).
+     - See the README table (CI).
+   * - DR4
+     - A coarse decision finishing during the fine decision changes the segment under it.
+     - high
+     - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
+     - ``decode_check``: coarse bits changing within 40 ps of FRZ's rise give only segment k-1 or k. The
+       converter run with VH within 10 uV of a coarse tap at slow belongs to the corners issue.
+     - 0 wrong segments at tt, fast; listed for slow (row decode_errors).
+   * - DR5
+     - Mux settling misses its window.
+     - high
+     - Ladder at 1.62 kohm (DR14); CKBF's fall after SEL by the RC delay R2.
+     - ``mux_settle`` at every corner (row dr5_mux_settle), all three muxes switching.
+     - 0.043 LSB at tt for one-segment moves (``mux_settle``); corners in the README table.
+   * - DR6
+     - The T/H switch's dead zone at the top of the range at slow.
+     - high
+     - NMOS 36 um sized at ss, -40 C, 1.08 V, 0.45 V, body effect included.
+     - ``th_settle`` at slow (row dr6_th_settle).
+     - See the README table (CI).
+   * - DR7
+     - PMOS input pair starved at the top of the range at slow.
+     - high
+     - Tail drop budget; third cut of the comparator (double-tail detector).
+     - ``comp_speed`` at slow, inputs fed as in the converter (row dr7_comp_speed).
+     - 685 ps against 400 (third cut, ``comp_speed`` slow): unmet, listed.
+   * - DR8
+     - TEST or SEG changing inside a conversion mixes old and new.
+     - high
+     - TEST and SEG taken by latches that close at CKR's fall and hold through the conversion.
+     - ``seg_toggle`` at tt (row dr8_seg_toggle).
+     - See the README table (CI).
+   * - DR9
+     - The model can't meet 0.15 LSB, and its SNDR would be optimistic.
+     - medium
+     - Model parameters from block characterisation in the converter's surroundings.
+     - The model is not built yet (pending: model).
+     - not built yet
+   * - DR10
+     - 4 mV offset is no fallback for DNL and INL.
+     - high
+     - In-converter sigma ceiling 3.0 mV.
+     - offset_sigma beside the dnl and inl rows in the README table.
+     - Offset sigma 8.1 / 3.6 / 3.3 mV at vcm 0.075 / 0.25 / 0.425 V (CI): unmet at the bottom of the range.
+   * - DR11
+     - Simulation time never measured.
+     - medium
+     - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
+       encoder flip-flops of 16 devices.
+     - Times in the design notes; CI's wall time printed by ``.ci/run``.
+     - A 256-conversion ramp about 13 minutes on one core at tt; CI's wall time in the README.
+   * - DR12
+     - An unfinished coarse decision keeps the previous conversion's bit.
+     - high
+     - Faster comparator (third cut) and a coarse window of 467 ps at tt.
+     - ``comp_coarse`` at every corner (row dr12_coarse).
+     - 0 late at tt and fast; 4 of 6 late at slow, 3 at slow_hot: listed.
+   * - DR13
+     - The comparator's time goes into charging its latch nodes.
+     - high
+     - Double-tail detector: the second stage needs LA, LB above a threshold, not their difference.
+     - ``comp_speed``, ``comp_coarse``.
+     - 428 ps at tt for 1 mV at the top (from 710): partly mended; slow still over budget.
+   * - DR14
+     - Mux settling is set by the shared ladder.
+     - high
+     - Ladder at 1.62 kohm; end drop 0.25 LSB a gain error (budget move in the design notes).
+     - ``mux_settle`` (row dr5_mux_settle).
+     - 0.31 -> 0.043 LSB at tt.
+   * - DR15
+     - Input pair in triode at the bottom of the range.
+     - medium
+     - Wider isolation devices in wells tied to their sources; not enough.
+     - ``comp_speed``: V(CS) - V(D1) at 0.05 V (row dr15_headroom).
+     - 71 mV at tt, 47 mV at slow against 100: unmet, listed.
+   * - Case 1
+     - Freezing the count, not C1..C3, can select a segment far from the input.
+     - high
+     - Three freeze latches on C1..C3; the count from the frozen bits only.
+     - ``decode_check`` late-coarse-bit conversions.
+     - fixed (0 errors at tt).
+   * - Case 2
+     - Switching the fine references after sampling kicks VH through the fine pairs.
+     - high
+     - Selects off from CLK's rise to SEL; each Y precharged from VIN while TRK is high.
+     - ``step`` (row dr1_vh_kick, which covers all 12 segment changes).
+     - Built; the kick row is unmet at 0.08 LSB (see DR1).
+   * - Case 3
+     - The rows for the extracted core run on the hand-written core netlist.
+     - high
+     - Once drawn, escflash_core and escflash_comp are listed with their layout keys so that every converter
+       deck simulates the extraction.
+     - Not built yet (pending: extracted_core).
+     - not built yet
+   * - Case 4
+     - Mux settling budget ignores three muxes loading the ladder together.
+     - high
+     - ``mux_settle`` switches all three muxes together on the real ladder; ladder at 1.62 kohm.
+     - ``mux_settle`` at every corner.
+     - As DR5.
