@@ -3,9 +3,11 @@
 escflash is a 4-bit, 200 MS/s coarse-fine flash ADC hard macro on IHP SG13G2 (1.2 V, sg13_lv devices) for a
 microcontroller's current-sense path. Input 0.05 to 0.45 V single-ended (LSB 25 mV). Three coarse comparators
 on the quarter taps of an rppd ladder pick, through 4:1 multiplexers, the taps for three fine comparators. A
-test mode lets a tester read every comparator threshold. **State: first cut, not complete.** The T/H, ladder,
-bias, comparator and multiplexer exist as schematics. The decode, clock generator and encoder do not exist
-yet, so the converter does not convert yet (signoff/pending).
+test mode lets a tester read every comparator threshold. **State: first cut, not complete.** The whole
+converter exists at transistor level (schematics of every leaf cell, the two hand-written levels above) and
+converts at typical: the step and the ramp have no code error at tt. The slow corners, the comparator's offset
+at the bottom of the range, the drawn core, the model, the test logic and the datasheet are open
+(signoff/pending).
 
 ```
  VIN -/\/- [T/H] - VH -+- 3 coarse comp (taps 4, 8, 12) - C1..C3 - decode - S0..S3 - 3 x mux4 - Y1..Y3
@@ -13,25 +15,61 @@ yet, so the converter does not convert yet (signoff/pending).
  CLK - clkgen - TRK, CKBC, FRZ, SEL, CKBF, CKR          bias - VBP (tails of the six comparators)
 ```
 
+Blocks (schematics/, netlisted into netlist/ by `make netlist`): escflash_th (CMOS switch onto a cap_cmim hold
+capacitor), escflash_ladder (16 rppd segments, 1.62 kohm), escflash_bias, escflash_comp (PMOS input pair,
+NMOS cross-coupled first stage, a double-tail detector stage and a NOR SR latch), escflash_mux4 (four
+transmission gates and a precharge gate from VIN), escflash_decode (freeze latches on C1..C3, TEST/SEG latches,
+ones count, one-hot selects gated by SEL), escflash_clkgen (kit buffers, transistor NANDs and two rppd delays),
+escflash_enc (ones count of F1..F3 and four flip-flops). netlist/escflash_core.spice and netlist/escflash.spice
+are hand-written. The design notes (doc/design-notes.md) hold each failure met and each budget moved; the
+design-review findings and their runs are in doc/design_review.rst.
+
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` on 2026-12-22 (verdict SIGNOFF OPEN).
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-22 (verdict SIGNOFF OPEN,
+CI wall time 4580 s). All on schematics: the core is not drawn yet, so no row is on the extracted core that the
+specification asks for. Worst figure and where it occurs; pending rows are in signoff/pending with their reasons.
 
-| row | limit | figure | corner | status |
+| row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| codes_step, codes_ramp, missing_codes, dnl, inl, power, testmode | specification | none | - | pending: converter not assembled |
-| offset_sigma | <= 4 mV | none | tt | pending: offset bench not written |
-| sndr, model_levels | specification | none | - | pending: model not built |
+| codes_step | 0 | 5 code errors | slow (0 at tt and fast, 2 at slow_hot) | pending |
+| codes_ramp | 0 | 4 code errors | slow_hot (0 at tt and fast, 3 at slow) | pending |
+| offset_sigma | <= 4 mV | 8.1 / 3.6 / 3.3 mV at vcm 0.075 / 0.25 / 0.425 V; 2 samples at 0.075 V give no trip point | tt, 30 samples | pending |
+| missing_codes | 0 | 0 in each of 30 samples | tt | met |
+| dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt sample 6 | pending |
+| inl | <= 0.65 LSB | 1.01 LSB (15 of 30 samples over) | tt sample 29 | pending |
+| sndr | >= 23 dB | none | - | pending: model not built |
+| power | <= 2.5 mW | 1.42 mW (VDD 1.32, references 0.10) | tt | met |
+| testmode | <= 0.2 LSB | 0 LSB | tt | met |
+| model_levels | <= 0.15 LSB | none | - | pending: model not built |
+| logic_bench, logic_reset, flow_* | specification | none | - | pending: test logic not built |
+| codes_step_250 (stretch) | 0 | 15 | slow, 250 MS/s | printed |
+| codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
+| dr1_vh_kick (project) | <= 0.05 LSB | 0.081 LSB | tt | pending |
+| dr3_memory (project) | <= 0.05 LSB | 0.024 LSB | tt | met |
+| dr5_mux_settle (project) | <= 0.1 LSB | 0.51 LSB (0.14 at tt, far-end move) | slow | pending |
 | dr6_th_settle (project) | <= 0.05 LSB | 0.0479 LSB | slow | met |
-| dr5_mux_settle (project) | <= 0.1 LSB | 1.83 LSB | slow | pending |
-| dr7_comp_speed (project) | <= 400 ps | 1005 ps | slow | pending |
+| dr7_comp_speed (project) | <= 400 ps | 684 ps (428 ps at tt) | slow | pending |
+| dr8_seg_toggle (project) | 0 | 0 mixed codes | tt | met |
+| dr12_coarse (project) | 0 | 4 of 6 late | slow (0 at tt and fast) | pending |
+| dr15_headroom (project) | >= 100 mV | 47 mV (71 at tt) | slow | pending |
+| decode_errors (project) | 0 | 18 (0 at tt, 1 at fast) | slow | pending |
+| enc_errors (project) | 0 | 0 | every corner | met |
+| clk_edges (project) | <= 60 ps | 62.6 ps (41 at tt) | slow_hot | pending |
+
+The offset's mean is about -9 mV at each vcm (the printed DR2 row): a common shift of every threshold, of
+which the held input's pedestal explains about 2.5 mV. Offset sigma of 8 mV at the bottom of the range and
+DNL/INL over their limits come from the same comparator (DR10, DR15).
 
 ## Use
 
 Set-up and tests on a fresh machine (CI: `bash .ci/run`):
 
     make test      # netlists regenerated and compared, pytest on meas/, signoff run signoff/escflash.toml
-    make demo      # the 256-conversion ramp at tt; it needs the converter, which is not complete yet
+    make demo      # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
+
+`make test` takes about 75 minutes on 8 cores: the 30 mismatch samples of the ramp dominate (a ramp is
+about 13 minutes of one core). `make demo` takes about 15 minutes.
 
 The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:
 only SIGNOFF PASS is signed off.
