@@ -41,7 +41,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Continuous tail: the reset state is a DC state.
      - ``offset``: trip point after a conversion at 0.05 V against one at 0.45 V (row dr3_memory).
-     - See the README table (CI).
+     - 0.024 LSB worst over the three vcm at tt (CI): met.
    * - DR4
      - A coarse decision finishing during the fine decision changes the segment under it.
      - high
@@ -54,13 +54,14 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Ladder at 1.62 kohm (DR14); CKBF's fall after SEL by the RC delay R2.
      - ``mux_settle`` at every corner (row dr5_mux_settle), all three muxes switching.
-     - 0.043 LSB at tt for one-segment moves (``mux_settle``); corners in the README table.
+     - One-segment moves 0.043 LSB at tt; the far-end move that the row gates 0.14 LSB at tt, 0.51 at slow,
+       0.33 at slow_hot, 0.07 at fast (CI): unmet, listed.
    * - DR6
      - The T/H switch's dead zone at the top of the range at slow.
      - high
      - NMOS 36 um sized at ss, -40 C, 1.08 V, 0.45 V, body effect included.
      - ``th_settle`` at slow (row dr6_th_settle).
-     - See the README table (CI).
+     - 0.048 LSB at slow (CI): met.
    * - DR7
      - PMOS input pair starved at the top of the range at slow.
      - high
@@ -72,7 +73,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - TEST and SEG taken by latches that close at CKR's fall and hold through the conversion.
      - ``seg_toggle`` at tt (row dr8_seg_toggle).
-     - See the README table (CI).
+     - 0 mixed codes at tt (CI): met.
    * - DR9
      - The model can't meet 0.15 LSB, and its SNDR would be optimistic.
      - medium
@@ -91,7 +92,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
        encoder flip-flops of 16 devices.
      - Times in the design notes; CI's wall time printed by ``.ci/run``.
-     - A 256-conversion ramp about 13 minutes on one core at tt; CI's wall time in the README.
+     - A 256-conversion ramp about 13 minutes on one core at tt; CI 4580 s on 8 cores (under the 75-minute
+       ceiling, over the 30-minute aim).
    * - DR12
      - An unfinished coarse decision keeps the previous conversion's bit.
      - high

@@ -87,4 +87,5 @@ signoff/escflash.toml or a private copy of it that lists the same cells (each bl
   (0.03 LSB), the same for every code, against the 1e-4 run (step deck, tt, seven conversions compared; 3e-4
   gave 0.2 to 0.3 mV). The ramp at tt then took about 13 minutes of wall time on one core while other runs
   shared the machine (18:31 to 18:44); the signoff run holds about 39 ramp-lengths (31 ramps at tt, 4 corner
-  ramps, the 250 MS/s ramp, the test-mode bench of about two ramps, steps).
+  ramps, the 250 MS/s ramp, the test-mode bench of about two ramps, steps). The clean-clone CI run of 2026-12-22 took 4580 s on 8 cores
+  (the test-mode bench, about two ramps long, runs last and sets the end).
