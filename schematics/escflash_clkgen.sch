@@ -18,9 +18,9 @@ T {escflash_clkgen: the converter's clock phases from the CLK pin (CLK high = tr
 T {TRK = CLK and SELDB, two gates from the pin: falls at CLK's fall; rises only after SEL has fallen and SELDB, three gates later, follows (break before make).} -600 -230 0 0 0.2 0.2 {}
 T {TRKB: two fast inverters from TRKN against TRK's one heavily loaded one, skewed to speed the sampling edge, so that TRKB rises close to TRK's fall.} -600 -260 0 0 0.2 0.2 {}
 T {CKBC = FRZ = not (CLKB and XB): low from CLK's fall (four gates, after TRK) until the delay R1-MC1 has passed and XB falls.} -600 -290 0 0 0.2 0.2 {}
-T {SEL = not (CLK or XB2): rises two gates after FRZ, falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2, rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
+T {SEL = not (CLK or XB2): rises about 200 ps after FRZ at tt (six inverters after XB), falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2, rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
 T {Each delay is an rppd into a PMOS gate capacitance, falling through a receiver with a strong NMOS (alone: +25 % at slow, -10 % at fast,} -600 -350 0 0 0.2 0.2 {}
-T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window still moves +43 % / -23 % from tt: the gates around the delay dominate.} -600 -380 0 0 0.2 0.2 {}
+T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window (467 ps at tt) still moves +40 % / -20 %: the gates around the delay dominate.} -600 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=TRKN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
