@@ -1,8 +1,8 @@
 escflash_clkgen timing, edges and power, loaded as in the converter
 * CLK from a 0..VDD source through rs_clk (50 ps edges, period 1/fclk, starting high: track first).
 * Loads: escflash_th on TRK/TRKB (VIN at mid-range); three escflash_mux4 with their precharge gates on TRK/TRKB
-* (selects off, Y with 40 fF); CKBC and CKBF 75 fF each (three comparator CKB pins at <= 25 fF); FRZ and SEL
-* 15 fF each (escflash_decode); CKR: escflash_enc (its four flip-flops) plus 15 fF for the decode's three.
+* (selects off, Y with 40 fF); CKBC and CKBF 75 fF each (three comparator CKB pins at <= 25 fF); FRZ, SEL and CKR
+* into the real escflash_decode (C1..C3, TEST, SEG at VSS; its selects with 10 fF each); CKR also into escflash_enc.
 * The clock generator has its own supply VDDC; the loads are on VDDL.
 * Measured over periods 2..4 (period 0-1 is start-up), the mean over the three periods, in ps:
 *   after the CLK pin's fall (mid-supply to mid-supply): trk_fall_ps trkb_rise_ps ckbc_fall_ps ckbc_rise_ps
@@ -17,6 +17,7 @@ escflash_clkgen timing, edges and power, loaded as in the converter
 .include ../netlist/escflash_th.spice
 .include ../netlist/escflash_mux4.spice
 .include ../netlist/escflash_enc.spice
+.include ../netlist/escflash_decode.spice
 .param tp = {1/fclk} te = 50p
 VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
@@ -37,15 +38,24 @@ CY2 y2 0 40f
 CY3 y3 0 40f
 CCKBC ckbc 0 75f
 CCKBF ckbf 0 75f
-CFRZ frz 0 15f
-CSEL sel 0 15f
+XDEC vss vss vss vss vss vss ckr frz sel dq1 dq0 ds0 ds1 ds2 ds3 ds0b ds1b ds2b ds3b vddl vss escflash_decode
+CDS0 ds0 0 10f
+CDS1 ds1 0 10f
+CDS2 ds2 0 10f
+CDS3 ds3 0 10f
+CDS0B ds0b 0 10f
+CDS1B ds1b 0 10f
+CDS2B ds2b 0 10f
+CDS3B ds3b 0 10f
+CDQ1 dq1 0 5f
+CDQ0 dq0 0 5f
 XENC vss vss vss vss vss ckr d3 d2 d1 d0 vddl vss escflash_enc
-CCKR ckr 0 15f
 CD3 d3 0 10f
 CD2 d2 0 10f
 CD1 d1 0 10f
 CD0 d0 0 10f
 * start-up state with CLK high (track): helps the operating point at the slow corner
+.ic v(xdec.xl1)={vdd} v(xdec.xl2)={vdd} v(xdec.xl3)={vdd} v(xdec.tqb_st)=0 v(xdec.s1qb_st)=0 v(xdec.s0qb_st)=0
 .nodeset v(trk)={vdd} v(trkb)=0 v(ckbc)={vdd} v(frz)={vdd} v(sel)=0 v(ckbf)={vdd} v(ckr)={vdd}
 .save v(clk) v(trk) v(trkb) v(ckbc) v(frz) v(sel) v(ckbf) v(ckr) i(vddc)
 .tran 1p {6*tp} 0 5p

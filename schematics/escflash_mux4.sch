@@ -23,69 +23,69 @@ C {devices/opin.sym} -400 600 0 0 {name=p16 lab=Y}
 C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=VDD}
 C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=VSS}
 T {escflash_mux4: four CMOS transmission gates A_j -> Y (on while S_j high, S_jB low) and a fifth P -> Y on while TRK is high,} -400 -200 0 0 0.2 0.2 {}
-T {which precharges Y from the macro's VIN during track. Y is every gate's drain (ng even: the fewer, inner stripes) to keep C_Y small.} -400 -230 0 0 0.2 0.2 {}
+T {which precharges Y from the macro's VIN during track. Y is every gate's drain (ng even where ng > 1: the fewer, inner stripes) to keep C_Y small.} -400 -230 0 0 0.2 0.2 {}
 T {Each gate's NMOS draws its channel charge from Y and the tap when it opens; the three muxes open together on neighbouring taps,} -400 -260 0 0 0.2 0.2 {}
 T {so that charge would come through the ladder (about 1 kohm) and settle slowly. A dummy NMOS on the tap side, driven by S_jB, gives} -400 -290 0 0 0.2 0.2 {}
-T {the same charge back as it shuts; the precharge gate has a half-size dummy on Y for its charge at TRK's fall.} -400 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {part of that charge back as it shuts (sized against the decode's real select timing, see its device note); the precharge gate has a half-size dummy on Y for its charge at TRK's fall.} -400 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=6.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=Y}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=A0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=S0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {W 3u ng 2: R_on about 1.5 kohm at tap 15 (0.425 V) at ss -40 C 1.08 V with body effect; wider adds drain junction on Y and channel charge} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 6u ng 4: R_on at the top taps at slow; at 3u a one-segment move at slow was 0.43 LSB off 550 ps after ideal selects (old mux_settle deck, h_timing run). Wider adds drain junction on Y and charge into the taps} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=A0}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=Y}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 lab=S0B}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
-T {W 0.5u: PMOS conducts only above about 0.45 V (the CMOS gate for an over-range input); small for C_Y} 300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MD0 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 1u: small; its S_jB charge adds to the dummy's on the tap side, which the decode's S_jB (one gate ahead of S_j) puts in first} 300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 lab=A0}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l10 lab=A0}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=S0B}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {W 3u, drain and source on the tap: channel and overlap charge equal to MN's, returned as MN takes it} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN1 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.5u, drain and source on the tap: with the real decode S_jB falls one gate before S_j rises; a dummy equal to MN pushed the tap 4 LSB down and left 0.69 LSB at CKBF at tt (6u), 0.33 (2u), 0.13 (0.5u)} 560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN1 l=0.13u w=6.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 lab=A1}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l15 lab=S1}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=A1}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l18 lab=Y}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 lab=S1B}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MD1 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=A1}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l22 lab=A1}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 lab=S1B}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MN2 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MN2 l=0.13u w=6.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l25 lab=Y}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l26 lab=A2}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l27 lab=S2}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MP2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -30 0 0 {name=l29 lab=A2}
 C {devices/lab_pin.sym} 1840 30 0 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l31 lab=S2B}
 C {devices/lab_pin.sym} 1840 0 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MD2 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 lab=A2}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l34 lab=A2}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l35 lab=S2B}
 C {devices/lab_pin.sym} 2100 0 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 0 0 0 {name=MN3 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 0 0 0 {name=MN3 l=0.13u w=6.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -30 0 0 {name=l37 lab=Y}
 C {devices/lab_pin.sym} 2360 30 0 0 {name=l38 lab=A3}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l39 lab=S3}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MP3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l41 lab=A3}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l42 lab=Y}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l43 lab=S3B}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=MD3 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -30 0 0 {name=l45 lab=A3}
 C {devices/lab_pin.sym} 2880 30 0 0 {name=l46 lab=A3}
 C {devices/lab_pin.sym} 2840 0 0 0 {name=l47 lab=S3B}
