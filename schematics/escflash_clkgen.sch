@@ -17,10 +17,10 @@ C {devices/iopin.sym} -600 360 0 0 {name=p10 lab=VSS}
 T {escflash_clkgen: the converter's clock phases from the CLK pin (CLK high = track). Kit standard cells, a transistor NAND and two RC delays.} -600 -200 0 0 0.2 0.2 {}
 T {TRK = CLK and SELDB, two gates from the pin: falls at CLK's fall; rises only after SEL has fallen and SELDB, three gates later, follows (break before make).} -600 -230 0 0 0.2 0.2 {}
 T {TRKB: two fast inverters from TRKN against TRK's one heavily loaded one, skewed to speed the sampling edge, so that TRKB rises close to TRK's fall.} -600 -260 0 0 0.2 0.2 {}
-T {CKBC = FRZ = not (CLKB and XB): low from CLK's fall (four gates, after TRK) until the delay R1-MC1 has passed and XB falls.} -600 -290 0 0 0.2 0.2 {}
-T {SEL = not (CLK or XB2): rises about 200 ps after FRZ at tt (six inverters after XB), falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2, rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
+T {CKBC = FRZ = not (CLKB and XB): low from CLK's fall (four gates, 87 ps after TRK at slow, 38 at fast) until the delay R1-MC1 has passed and XB falls (window 556 ps at slow, 396 at tt).} -600 -290 0 0 0.2 0.2 {}
+T {SEL = not (CLK or XB): rises after FRZ (three gates from XB each, SEL's load heavier: 84 ps at tt, 144 at slow, 53 at fast), falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2 (the mux settling), rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
 T {Each delay is an rppd into a PMOS gate capacitance, falling through a receiver with a strong NMOS (alone: +25 % at slow, -10 % at fast,} -600 -350 0 0 0.2 0.2 {}
-T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window (467 ps at tt) still moves +40 % / -20 %: the gates around the delay dominate.} -600 -380 0 0 0.2 0.2 {}
+T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window moves +43 % / -24 % from tt: the gates around the delay dominate (clkgen_timing, h_timing run).} -600 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=TRKN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
@@ -77,22 +77,22 @@ C {devices/lab_pin.sym} 2380 400 0 0 {name=l34 lab=TB1}
 C {devices/lab_pin.sym} 2420 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l36 lab=VSS}
 T {NMOS 6u: TRKB's fall within 60 ps at slow} 2320 470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 800 0 0 {name=XIN VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 800 0 0 {name=XIN VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 800 0 0 {name=l37 lab=CLK}
 C {devices/lab_pin.sym} 40 800 0 1 {name=l38 lab=CLKB}
-T {inv_8: input buffer for CKR, CKBC and the first delay} -80 870 0 0 0.15 0.15 {}
+T {inv_16: input buffer for CKR, CKBC and the delays; strong so that CKBC falls within 100 ps of TRK at slow (87 ps; inv_8: 112 ps)} -80 870 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 800 0 0 {name=XCKR VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 560 800 0 0 {name=l39 lab=CLKB}
 C {devices/lab_pin.sym} 640 800 0 1 {name=l40 lab=CKR}
 T {inv_8: CKR, seven flip-flops and wiring, ~35 fF} 520 870 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 800 0 0 {name=XD VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1200 800 0 0 {name=XD VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1160 800 0 0 {name=l41 lab=CLKB}
 C {devices/lab_pin.sym} 1240 800 0 1 {name=l42 lab=CLKD}
-T {inv_1: drives R1 (falls at CLK's fall)} 1120 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {inv_4: drives R1 (falls at CLK's fall); strong so that R1 sets the window, not the driver} 1120 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l43 lab=CLKD}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l44 lab=X1}
-T {rppd 0.5u x L: the coarse window, with MC1} 1720 870 0 0 0.15 0.15 {}
+T {rppd 0.5u x 14u: the coarse window with MC1, 556 ps at slow and 396 ps at tt (9u gave 325 ps at tt: coarse decisions late in the converter, step at tt; 19u gave 652 ps at slow and CKBF at 1.76 ns)} 1720 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MC1 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l45 lab=X1}
 C {devices/lab_pin.sym} 2420 770 0 1 {name=l46 lab=VDD}
@@ -115,146 +115,122 @@ C {sg13g2_stdcells/sg13g2_inv_4.sym} 1200 1200 0 0 {name=XX2 VDD=VDD VSS=VSS pre
 C {devices/lab_pin.sym} 1160 1200 0 0 {name=l57 lab=XR}
 C {devices/lab_pin.sym} 1240 1200 0 1 {name=l58 lab=XB}
 T {inv_4: XB high until the window ends; drives MCN2, MCP2, XX3} 1120 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCN1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l59 lab=CKN}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l60 lab=CLKB}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l61 lab=NC1}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l62 lab=VSS}
 T {CKN = not (CLKB and XB), low from CLKB's rise to XB's fall: NAND of transistors, the kit's nand2_2 falls in 160 ps into inv_8; CLKB nearest the output} 1720 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MCN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MCN2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l63 lab=NC1}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l64 lab=XB}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l66 lab=VSS}
-T {XB: high through CLKB's rise} 2320 1270 0 0 0.15 0.15 {}
+T {XB: high through CLKB's rise; 12u: CKN's fall is CKBC's fall} 2320 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MCP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l67 lab=CKN}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l68 lab=CLKB}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l70 lab=VDD}
 T {W 2u: CKN's rise at CLK's rise is not timed} -80 1670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MCP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MCP2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1630 0 1 {name=l71 lab=CKN}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l72 lab=XB}
 C {devices/lab_pin.sym} 620 1570 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 620 1600 0 1 {name=l74 lab=VDD}
-T {W 6u: XB's fall ends the window (CKBC's and FRZ's rise)} 520 1670 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 1200 1600 0 0 {name=XC1 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {W 12u: XB's fall ends the window (CKBC's and FRZ's rise) into XC1's inv_16} 520 1670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1200 1600 0 0 {name=XC1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1160 1600 0 0 {name=l75 lab=CKN}
 C {devices/lab_pin.sym} 1240 1600 0 1 {name=l76 lab=CKNB}
-T {inv_8: taper to inv_16} 1120 1670 0 0 0.15 0.15 {}
+T {inv_16: CKBC's driver input; inv_8 left CKBC's rise at 63 ps at slow_hot} 1120 1670 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 1600 0 0 {name=XC2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1760 1600 0 0 {name=l77 lab=CKNB}
 C {devices/lab_pin.sym} 1840 1600 0 1 {name=l78 lab=CKBC}
 T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 1720 1670 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2400 1600 0 0 {name=XF1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 2400 1600 0 0 {name=XF1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 2360 1600 0 0 {name=l79 lab=CKN}
 C {devices/lab_pin.sym} 2440 1600 0 1 {name=l80 lab=FRZB}
-T {inv_2} 2320 1670 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 2000 0 0 {name=XF2 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {inv_4} 2320 1670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 2000 0 0 {name=XF2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 2000 0 0 {name=l81 lab=FRZB}
 C {devices/lab_pin.sym} 40 2000 0 1 {name=l82 lab=FRZ}
-T {inv_4: the decode's freeze latches, ~15 fF} -80 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2000 0 0 {name=XX3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 560 2000 0 0 {name=l83 lab=XB}
-C {devices/lab_pin.sym} 640 2000 0 1 {name=l84 lab=XBA}
-T {inv_1: six gates put SEL about 200 ps after FRZ at tt: the decode's count settles in that time after a late coarse decision} 520 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 2000 0 0 {name=XX4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 2000 0 0 {name=l85 lab=XBA}
-C {devices/lab_pin.sym} 1240 2000 0 1 {name=l86 lab=XBB}
-T {inv_1} 1120 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 2000 0 0 {name=XX5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1760 2000 0 0 {name=l87 lab=XBB}
-C {devices/lab_pin.sym} 1840 2000 0 1 {name=l88 lab=XBC}
-T {inv_1} 1720 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 2000 0 0 {name=XX6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2360 2000 0 0 {name=l89 lab=XBC}
-C {devices/lab_pin.sym} 2440 2000 0 1 {name=l90 lab=XBD}
-T {inv_1} 2320 2070 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=XX7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} -40 2400 0 0 {name=l91 lab=XBD}
-C {devices/lab_pin.sym} 40 2400 0 1 {name=l92 lab=XBE}
+T {inv_8: the decode's freeze latches and latch enables, about 25 fF; FRZ within 20 ps of CKBC} -80 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 2000 0 0 {name=XSP VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 540 1980 0 0 {name=l83 lab=XB}
+C {devices/lab_pin.sym} 540 2020 0 0 {name=l84 lab=CLK}
+C {devices/lab_pin.sym} 660 2000 0 1 {name=l85 lab=SELP}
+T {nor2_2: SEL = CLK low and window over, three gates from XB like FRZ; the SEL load (the decode, about 30 fF) puts it after FRZ; CLK nearest the output} 520 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 1200 2000 0 0 {name=XS1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1160 2000 0 0 {name=l86 lab=SELP}
+C {devices/lab_pin.sym} 1240 2000 0 1 {name=l87 lab=SELQ}
+T {inv_8: taper to XS2; also drives R2} 1120 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 2000 0 0 {name=XS2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1760 2000 0 0 {name=l88 lab=SELQ}
+C {devices/lab_pin.sym} 1840 2000 0 1 {name=l89 lab=SEL}
+T {inv_16: the decode's SEL input (four select NANDs, about 50 fF; inv_8 gave 95 ps edges at slow)} 1720 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 2000 0 0 {name=XSD1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 2360 2000 0 0 {name=l90 lab=SEL}
+C {devices/lab_pin.sym} 2440 2000 0 1 {name=l91 lab=SELD1}
+T {inv_1: SELDB lags SEL's fall by the decode's turn-off} 2320 2070 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=XSD2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 2400 0 0 {name=l92 lab=SELD1}
+C {devices/lab_pin.sym} 40 2400 0 1 {name=l93 lab=SELD2}
 T {inv_1} -80 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2400 0 0 {name=XX8 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 560 2400 0 0 {name=l93 lab=XBE}
-C {devices/lab_pin.sym} 640 2400 0 1 {name=l94 lab=XB2}
-T {inv_1} 520 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1200 2400 0 0 {name=XSP VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1140 2380 0 0 {name=l95 lab=XB2}
-C {devices/lab_pin.sym} 1140 2420 0 0 {name=l96 lab=CLK}
-C {devices/lab_pin.sym} 1260 2400 0 1 {name=l97 lab=SELP}
-T {nor2_2: SEL = CLK low and window over; CLK nearest the output} 1120 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1800 2400 0 0 {name=XS1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1760 2400 0 0 {name=l98 lab=SELP}
-C {devices/lab_pin.sym} 1840 2400 0 1 {name=l99 lab=SELQ}
-T {inv_4: also drives R2} 1720 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 2400 0 0 {name=XS2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2360 2400 0 0 {name=l100 lab=SELQ}
-C {devices/lab_pin.sym} 2440 2400 0 1 {name=l101 lab=SEL}
-T {inv_8: the decode's select gating, ~15 fF, edge <= 60 ps at slow} 2320 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2800 0 0 {name=XSD1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} -40 2800 0 0 {name=l102 lab=SEL}
-C {devices/lab_pin.sym} 40 2800 0 1 {name=l103 lab=SELD1}
-T {inv_1: SELDB lags SEL's fall by the decode's turn-off} -80 2870 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2800 0 0 {name=XSD2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 560 2800 0 0 {name=l104 lab=SELD1}
-C {devices/lab_pin.sym} 640 2800 0 1 {name=l105 lab=SELD2}
-T {inv_1} 520 2870 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 2800 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 2800 0 0 {name=l106 lab=SELD2}
-C {devices/lab_pin.sym} 1240 2800 0 1 {name=l107 lab=SELDB}
-T {inv_2: drives MN2 and MP2, ~15 fF} 1120 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R2 w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 2770 0 0 {name=l108 lab=SELQ}
-C {devices/lab_pin.sym} 1800 2830 0 0 {name=l109 lab=Y1}
-T {rppd 0.5u x L: SEL to CKBF, the decode and mux settling} 1720 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=MC2 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2380 2800 0 0 {name=l110 lab=Y1}
-C {devices/lab_pin.sym} 2420 2770 0 1 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 2420 2830 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} 2420 2800 0 1 {name=l113 lab=VDD}
-T {PMOS gate as C} 2320 2870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MY1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l114 lab=YR}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l115 lab=Y1}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l116 lab=VSS}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l117 lab=VSS}
-T {receiver NMOS 3u} -80 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MY1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 3230 0 1 {name=l118 lab=YR}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l119 lab=Y1}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l120 lab=VDD}
-C {devices/lab_pin.sym} 620 3200 0 1 {name=l121 lab=VDD}
-T {receiver PMOS 1u} 520 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MFN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3170 0 1 {name=l122 lab=CKFN}
-C {devices/lab_pin.sym} 1180 3200 0 0 {name=l123 lab=YR}
-C {devices/lab_pin.sym} 1220 3230 0 1 {name=l124 lab=NF1}
-C {devices/lab_pin.sym} 1220 3200 0 1 {name=l125 lab=VSS}
-T {CKFN = not (CLKB and YR), low from YR's rise to CLK's rise: NAND of transistors; YR nearest the output (the timed fall)} 1120 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3200 0 0 {name=MFN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3170 0 1 {name=l126 lab=NF1}
-C {devices/lab_pin.sym} 1780 3200 0 0 {name=l127 lab=CLKB}
-C {devices/lab_pin.sym} 1820 3230 0 1 {name=l128 lab=VSS}
-C {devices/lab_pin.sym} 1820 3200 0 1 {name=l129 lab=VSS}
-T {CLKB: high since CLK's fall} 1720 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3200 0 0 {name=MFP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 3230 0 1 {name=l130 lab=CKFN}
-C {devices/lab_pin.sym} 2380 3200 0 0 {name=l131 lab=CLKB}
-C {devices/lab_pin.sym} 2420 3170 0 1 {name=l132 lab=VDD}
-C {devices/lab_pin.sym} 2420 3200 0 1 {name=l133 lab=VDD}
-T {W 6u: CLKB's fall is CKBF's rise at CLK's rise} 2320 3270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MFP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l134 lab=CKFN}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l135 lab=YR}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l136 lab=VDD}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=l137 lab=VDD}
-T {W 2u: YR falls only while CLKB is low} -80 3670 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 3600 0 0 {name=XB2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 560 3600 0 0 {name=l138 lab=CKFN}
-C {devices/lab_pin.sym} 640 3600 0 1 {name=l139 lab=CKFB}
-T {inv_8: taper to inv_16} 520 3670 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1200 3600 0 0 {name=XB3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 3600 0 0 {name=l140 lab=CKFB}
-C {devices/lab_pin.sym} 1240 3600 0 1 {name=l141 lab=CKBF}
-T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 1120 3670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 2400 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 2400 0 0 {name=l94 lab=SELD2}
+C {devices/lab_pin.sym} 640 2400 0 1 {name=l95 lab=SELDB}
+T {inv_2: drives MN2 and MP2, ~15 fF} 520 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=R2 w=0.5u l=26u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l96 lab=SELQ}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l97 lab=Y1}
+T {rppd 0.5u x 26u: SEL to CKBF, the decode and mux settling (748 ps at slow, 542 at tt; 16u gave 412 ps at tt, where the mux outputs had not settled and the step at tt had 7 code errors)} 1120 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MC2 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l98 lab=Y1}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l101 lab=VDD}
+T {PMOS gate as C} 1720 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MY1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2370 0 1 {name=l102 lab=YR}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=l103 lab=Y1}
+C {devices/lab_pin.sym} 2420 2430 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 2420 2400 0 1 {name=l105 lab=VSS}
+T {receiver NMOS 3u} 2320 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MY1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l106 lab=YR}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l107 lab=Y1}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l109 lab=VDD}
+T {receiver PMOS 1u} -80 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MFN1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2770 0 1 {name=l110 lab=CKFN}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l111 lab=YR}
+C {devices/lab_pin.sym} 620 2830 0 1 {name=l112 lab=NF1}
+C {devices/lab_pin.sym} 620 2800 0 1 {name=l113 lab=VSS}
+T {CKFN = not (CLKB and YR), low from YR's rise to CLK's rise: NAND of transistors; YR nearest the output (the timed fall)} 520 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MFN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 1 {name=l114 lab=NF1}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l115 lab=CLKB}
+C {devices/lab_pin.sym} 1220 2830 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 1220 2800 0 1 {name=l117 lab=VSS}
+T {CLKB: high since CLK's fall; 8u: CKFN's fall into XB2's inv_16} 1120 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=MFP1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2830 0 1 {name=l118 lab=CKFN}
+C {devices/lab_pin.sym} 1780 2800 0 0 {name=l119 lab=CLKB}
+C {devices/lab_pin.sym} 1820 2770 0 1 {name=l120 lab=VDD}
+C {devices/lab_pin.sym} 1820 2800 0 1 {name=l121 lab=VDD}
+T {W 12u: CLKB's fall is CKBF's rise at CLK's rise} 1720 2870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2800 0 0 {name=MFP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2830 0 1 {name=l122 lab=CKFN}
+C {devices/lab_pin.sym} 2380 2800 0 0 {name=l123 lab=YR}
+C {devices/lab_pin.sym} 2420 2770 0 1 {name=l124 lab=VDD}
+C {devices/lab_pin.sym} 2420 2800 0 1 {name=l125 lab=VDD}
+T {W 2u: YR falls only while CLKB is low} 2320 2870 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 3200 0 0 {name=XB2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 3200 0 0 {name=l126 lab=CKFN}
+C {devices/lab_pin.sym} 40 3200 0 1 {name=l127 lab=CKFB}
+T {inv_16: CKBF's driver input; inv_8 left CKBF's rise at 62 ps at slow_hot} -80 3270 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 3200 0 0 {name=XB3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 3200 0 0 {name=l128 lab=CKFB}
+C {devices/lab_pin.sym} 640 3200 0 1 {name=l129 lab=CKBF}
+T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 520 3270 0 0 0.15 0.15 {}
