@@ -9,7 +9,7 @@ PYTHON      ?= python3
 CELLS       := $(patsubst schematics/%.sch,%,$(wildcard schematics/escflash_*.sch))
 JOBS        ?= $(shell nproc)
 
-.PHONY: all netlist check-netlist pytest signoff test demo clean
+.PHONY: all netlist check-netlist pytest signoff test demo clean layout render extract crossings
 
 all: netlist
 
@@ -46,16 +46,57 @@ check-netlist:
 	    diff netlist/$$c.spice build/check/$$c.spice | head -20; fail=1; fi; done; \
 	  test $$fail = 0 && echo "netlists: $(words $(CELLS)) regenerated from their schematics, all equal to the committed ones"
 
+# The drawn core: layout/escflash.tcl (Magic, the kit's device generators) writes escflash_mux4, escflash_comp and
+# escflash_core as .mag and .gds into build/layout/; signoff/escflash_core.toml checks them.
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/escflash.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@for c in escflash_mux4 escflash_comp escflash_core; do test -s build/layout/$$c.gds || { tail -20 build/layout/magic.log; exit 1; }; done
+	@grep '^drawn' build/layout/magic.log
+
+# doc/escflash_core_layout.png from build/layout/escflash_core.gds (KLayout in batch)
+render: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/escflash_core.gds escflash_core doc/escflash_core_layout.png
+
+# The drawn cells' extractions for the converter's simulations: signoff extracts them (capacitance only, Magic) and
+# layout/merge_fingers.py joins each transistor's fingers into one device (the schematic's w and ng), which
+# signoff/escflash.toml names as their `extracted` netlists.
+extract: layout
+	@signoff extract signoff/escflash_core.toml escflash_core escflash_comp --to build/extracted --out build/signoff/extract
+	@mkdir -p build/extracted/merged
+	@for c in escflash_core escflash_comp; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's own configuration (DRC, LVS, its row), then the converter's; both always run, and either's
+# SIGNOFF FAIL or ERROR fails the target.
 signoff:
-	signoff run -j $(JOBS) signoff/escflash.toml
+	@rc=0; signoff run -j $(JOBS) signoff/escflash_core.toml || rc=1; \
+	  signoff run -j $(JOBS) signoff/escflash.toml || rc=1; exit $$rc
 
-test: check-netlist pytest signoff
+test: check-netlist pytest layout signoff
 
 demo:
 	signoff sim -j $(JOBS) signoff/escflash.toml ramp --corner tt --samples 0
 
 clean:
 	rm -rf build
+
+# Crossings (outside CI): each block's shortest bench at the four corners of signoff/crossings.toml.
+# Each bench's printout goes to build/crossings/<bench>.txt and to the terminal; the results, failures too, are
+# recorded in doc/design-notes.md. A bench that can't run stops the target with its error.
+CROSS_CORNERS := x_ss_cold,x_ff_lowv_hot,x_ss_bcs,x_ff_wcs
+CROSS_BENCHES := th_settle mux_settle comp_speed comp_coarse clkgen_timing decode_check enc_check
+
+crossings:
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  signoff sim -j $(JOBS) signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --samples 0 \
+	    --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; rc=$$?; \
+	  grep -v '^$$' build/crossings/$$b.txt | sed "s/^/$$b: /"; \
+	  test $$rc = 0 || { echo "crossings: $$b failed to run (exit $$rc)"; exit 1; }; done
