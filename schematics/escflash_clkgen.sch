@@ -17,7 +17,7 @@ C {devices/iopin.sym} -600 360 0 0 {name=p10 lab=VSS}
 T {escflash_clkgen: the converter's clock phases from the CLK pin (CLK high = track). Kit standard cells, a transistor NAND and two RC delays.} -600 -200 0 0 0.2 0.2 {}
 T {TRK = CLK and SELDB, two gates from the pin: falls at CLK's fall; rises only after SEL has fallen and SELDB, three gates later, follows (break before make).} -600 -230 0 0 0.2 0.2 {}
 T {TRKB: two fast inverters from TRKN against TRK's one heavily loaded one, skewed to speed the sampling edge, so that TRKB rises close to TRK's fall.} -600 -260 0 0 0.2 0.2 {}
-T {CKBC = FRZ = not (CLKB and XB): low from CLK's fall (four gates, 87 ps after TRK at slow, 38 at fast) until the delay R1-MC1 has passed and XB falls (window 556 ps at slow, 396 at tt).} -600 -290 0 0 0.2 0.2 {}
+T {CKBC = FRZ = not (CLKB2 and XB): low from CLK's fall (six gates: 117 ps after TRK at tt, 184 at slow, 80 at fast, after the T/H's sampling-edge transient) until the delay R1-MC1 has passed and XB falls (window 558 ps at slow, 398 at tt, 312 at fast; clkgen_timing, h_conv run).} -600 -290 0 0 0.2 0.2 {}
 T {SEL = not (CLK or XB): rises after FRZ (three gates from XB each, SEL's load heavier: 84 ps at tt, 144 at slow, 53 at fast), falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2 (the mux settling), rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
 T {Each delay is an rppd into a PMOS gate capacitance, falling through a receiver with a strong NMOS (alone: +25 % at slow, -10 % at fast,} -600 -350 0 0 0.2 0.2 {}
 T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window moves +43 % / -24 % from tt: the gates around the delay dominate (clkgen_timing, h_timing run).} -600 -380 0 0 0.2 0.2 {}
@@ -80,15 +80,15 @@ T {NMOS 6u: TRKB's fall within 60 ps at slow} 2320 470 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 800 0 0 {name=XIN VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 800 0 0 {name=l37 lab=CLK}
 C {devices/lab_pin.sym} 40 800 0 1 {name=l38 lab=CLKB}
-T {inv_16: input buffer for CKR, CKBC and the delays; strong so that CKBC falls within 100 ps of TRK at slow (87 ps; inv_8: 112 ps)} -80 870 0 0 0.15 0.15 {}
+T {inv_16: input buffer for CKR, CKBF's NAND and XDL1 (CKBC and the window delay)} -80 870 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 800 0 0 {name=XCKR VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 560 800 0 0 {name=l39 lab=CLKB}
 C {devices/lab_pin.sym} 640 800 0 1 {name=l40 lab=CKR}
 T {inv_8: CKR, seven flip-flops and wiring, ~35 fF} 520 870 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1200 800 0 0 {name=XD VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1160 800 0 0 {name=l41 lab=CLKB}
+C {devices/lab_pin.sym} 1160 800 0 0 {name=l41 lab=CLKB2}
 C {devices/lab_pin.sym} 1240 800 0 1 {name=l42 lab=CLKD}
-T {inv_4: drives R1 (falls at CLK's fall); strong so that R1 sets the window, not the driver} 1120 870 0 0 0.15 0.15 {}
+T {inv_4: drives R1 (falls at CLKB2's rise); strong so that R1 sets the window, not the driver; from CLKB2 so that the window keeps its length} 1120 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l43 lab=CLKD}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l44 lab=X1}
@@ -117,10 +117,10 @@ C {devices/lab_pin.sym} 1240 1200 0 1 {name=l58 lab=XB}
 T {inv_4: XB high until the window ends; drives MCN2, MCP2, XX3} 1120 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCN1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l59 lab=CKN}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l60 lab=CLKB}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l60 lab=CLKB2}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l61 lab=NC1}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l62 lab=VSS}
-T {CKN = not (CLKB and XB), low from CLKB's rise to XB's fall: NAND of transistors, the kit's nand2_2 falls in 160 ps into inv_8; CLKB nearest the output} 1720 1270 0 0 0.15 0.15 {}
+T {CKN = not (CLKB2 and XB), low from CLKB2's rise to XB's fall: NAND of transistors, the kit's nand2_2 falls in 160 ps into inv_8; CLKB2 nearest the output} 1720 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MCN2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l63 lab=NC1}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l64 lab=XB}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 2420 1200 0 1 {name=l66 lab=VSS}
 T {XB: high through CLKB's rise; 12u: CKN's fall is CKBC's fall} 2320 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MCP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l67 lab=CKN}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l68 lab=CLKB}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l68 lab=CLKB2}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l70 lab=VDD}
 T {W 2u: CKN's rise at CLK's rise is not timed} -80 1670 0 0 0.15 0.15 {}
@@ -234,3 +234,11 @@ C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 3200 0 0 {name=XB3 VDD=VDD VSS=VSS pre
 C {devices/lab_pin.sym} 560 3200 0 0 {name=l128 lab=CKFB}
 C {devices/lab_pin.sym} 640 3200 0 1 {name=l129 lab=CKBF}
 T {inv_16: three comparators' CKB, ~75 fF, edge <= 60 ps at slow} 520 3270 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 3600 0 0 {name=XDL1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 3600 0 0 {name=l9001 lab=CLKB}
+C {devices/lab_pin.sym} 40 3600 0 1 {name=l9002 lab=CLKBD1}
+T {inv_4: CKBC's delay from TRK, first stage (inv_4 into inv_16: CKBC 80 ps after TRK at fast; 38 ps let the coarse pair decide on the T/H edge's kick, a wrong coarse bit at fast in the step, h_conv)} -80 3670 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 3600 0 0 {name=XDL2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 560 3600 0 0 {name=l9003 lab=CLKBD1}
+C {devices/lab_pin.sym} 640 3600 0 1 {name=l9004 lab=CLKB2}
+T {inv_16: CLKB2 drives MCN1, MCP1 and XD (about 20 fF); CKBC falls after the T/H's sampling-edge transient has left the coarse pair's drains} 520 3670 0 0 0.15 0.15 {}
