@@ -2,10 +2,12 @@ Design review: findings and the runs that show them
 ===================================================
 
 One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
-(DR12 to DR15) and of the second review's cases 1 to 4, in the project's own words. A figure names its run:
-"CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-22 (its table
-is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` of the same
-day. Every figure is on schematics: the core is not drawn yet (the pending list's extracted_core).
+(DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
+R6) and of the findings met while closing the corners (F1 to F5), in the project's own words. A figure names
+its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-22 (its
+table is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
+private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
+is checked by ``signoff run signoff/escflash_core.toml`` but not yet simulated in the converter (F4).
 
 Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs time or clarity.
 
@@ -143,3 +145,91 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - ``mux_settle`` switches all three muxes together on the real ladder; ladder at 1.62 kohm.
      - ``mux_settle`` at every corner.
      - As DR5.
+   * - R1
+     - Repair 1 of the corners issue: comparator decision 1005 ps at 1 mV at slow against 400 (first cut).
+     - high
+     - Four cuts: tails doubled and wider isolation (second), a double-tail detector (third), then tail 160u,
+       pair 10u/0.4u, resets 1.2u/0.26u and a one-gate output from the detector (fourth). The kick rule kept:
+       tails always on.
+     - ``comp_speed`` at slow, INN through 1.5 kohm and 40 fF, INP on its share of C_H (row dr7_comp_speed).
+     - 1005 / 685 / 592 ps at slow for the first, third and fourth cuts (``comp_speed``, slow); 350 ps at tt.
+       Unmet after four recorded attempts (doc/design-notes.md): the stack at 1.08 V, -40 C puts the tail in
+       triode at 0.45 V while DR15 and the offset at the bottom of the range ask for more pair |Vgs|.
+   * - R2
+     - Repair 2: the converter's real mux move is one segment; the row gated the far-end move.
+     - high
+     - Row dr5_mux_settle now gates the one-segment moves at each corner's own CKBF fall, with the real decode
+       and clock generator; the 16-LSB move is printed (dr5_mux_far, stretch). Mux NMOS 6u, dummies 0.5u.
+     - ``mux_settle`` at every corner.
+     - One-segment 0.156 LSB at tt and 0.169 at slow (``mux_settle``, 14u/26u clock delays): unmet, listed;
+       CI figures in the README.
+   * - R3
+     - Repair 3: block benches fed from ideal sources and unloaded.
+     - medium
+     - ``th_settle``: clocked by escflash_clkgen through rs_clk, VH loaded by the six comparators and TRK by the
+       three muxes; ``mux_settle`` and ``clkgen_timing``: the real decode and clock generator; ``comp_speed`` and
+       ``offset`` already fed as in the converter. ``comp_coarse`` still uses ideal clocks with the
+       architecture's 480 ps window (the clock generator gives 396 ps at tt and 556 ps at slow): open.
+     - The benches named.
+     - ``th_settle`` at slow went from 0.048 to 0.29 LSB once loaded and clocked (F2).
+   * - R4
+     - Repair 4: the review table in the file and format that the specification names.
+     - low
+     - This file, reStructuredText, in doc/ (docs/ moved).
+     - Read in full while writing it.
+     - done
+   * - R5
+     - Repair 5: schematics that read as circuits.
+     - low
+     - escflash_comp and escflash_th drawn with wires along the signal path, labels only on supplies, clocks,
+       bias and ports; their netlists are unchanged by the redrawing (the T/H's compared line by line).
+     - ``make check-netlist`` in CI.
+     - done
+   * - R6
+     - Repair 6: a run for each finding of the review of the changed plan.
+     - medium
+     - DR12 ``comp_coarse``, DR13 ``comp_speed``, DR14 ``mux_settle``, DR15 ``comp_speed``; DR4 ``dr4_freeze``.
+     - The rows named in the rows above.
+     - See DR12 to DR15 and F1.
+   * - F1
+     - DR4 in the converter: the input bisected onto a coarse comparator's trip point (1.2 uV) gives codes 5 and 6
+       for tap 8 at tt: the undecided coarse bit reaches the freeze latch undecided, the count and selects come
+       late and the fine references have not settled.
+     - high
+     - None yet in the decode; the bench ``dr4_freeze`` (taps 4, 8, 12; after a conversion below, above and at
+       the same level; trip point +-1 and +-10 uV) is a row at slow.
+     - ``dr4_freeze`` at slow (row dr4_freeze).
+     - 3 of 56 test conversions wrong at tt (``dr4_freeze``, tt, before this issue's block changes); slow in CI.
+   * - F2
+     - The T/H loaded and clocked as in the converter misses its settling at slow: TRK rises late after CLK's rise
+       (its NAND waits for the select-off signal, break before make), and VH carries the six input pairs.
+     - high
+     - Not yet mended (a faster break-before-make path or a wider switch).
+     - ``th_settle`` at slow (row dr6_th_settle).
+     - 0.29 LSB at slow against 0.05 (``th_settle``, slow, with the 9u/16u clock delays); CI figure in the
+       README. Pedestal variation 0.18 LSB at tt against the 0.1 budget.
+   * - F3
+     - A systematic offset of about -8.4 mV in every comparator fed as a fine one: INN behind the mux and ladder
+       moves more than the held INP at the start of evaluation (a differential kick), 0.34 LSB against the
+       0.05 LSB of the kick budget (DR2). It takes most of a fine decision's margin in the step bench.
+     - high
+     - None yet (a matched source impedance or less kick from the pair's drains).
+     - ``offset`` (row dr2_offset_mean, printed).
+     - -8.4 mV at tt at each vcm on schematic and extraction alike (``offset``, tt, no mismatch).
+   * - F4
+     - The extracted comparator is slower than its schematic at slow: a 2.5 mV coarse decision takes 664 to
+       852 ps against 392 ps (every node carries 14 to 20 fF of wiring), and on the first layout its rising
+       1 mV decisions were lost at slow.
+     - high
+     - Second layout pass (shorter tracks, empty neighbour tracks, trimmed pairs): core_decisions met at every
+       corner; the coarse speed not. The converter's rows stay on the schematics until a compact comparator
+       layout exists (pending: extracted_core).
+     - ``signoff run signoff/escflash_core.toml``; ``comp_coarse`` and ``comp_speed`` on the extraction.
+     - core_decisions 0 at all four corners, DRC and LVS clean (its own run, SIGNOFF PASS).
+   * - F5
+     - Power: the fourth cut's tails (243 uA each at tt) bring the macro to 2.47 mW on schematics against 2.5,
+       and to 2.83 mW with the first layout's wiring.
+     - medium
+     - Kept 160u: a 120u tail gave 2.08 mW but a code error at tt in the step (fine decisions' margin, F3).
+     - ``power`` at tt (row power).
+     - CI figure in the README.

@@ -3,11 +3,12 @@
 escflash is a 4-bit, 200 MS/s coarse-fine flash ADC hard macro on IHP SG13G2 (1.2 V, sg13_lv devices) for a
 microcontroller's current-sense path. Input 0.05 to 0.45 V single-ended (LSB 25 mV). Three coarse comparators
 on the quarter taps of an rppd ladder pick, through 4:1 multiplexers, the taps for three fine comparators. A
-test mode lets a tester read every comparator threshold. **State: first cut, not complete.** The whole
-converter exists at transistor level (schematics of every leaf cell, the two hand-written levels above) and
-converts at typical: the step and the ramp have no code error at tt. The slow corners, the comparator's offset
-at the bottom of the range, the drawn core, the model, the test logic and the datasheet are open
-(signoff/pending).
+test mode lets a tester read every comparator threshold. **State: second cut, not complete.** The whole
+converter exists at transistor level (schematics of every leaf cell, the two hand-written levels above) and its
+core (six comparators, three muxes) is drawn in Magic, DRC and LVS clean, with its own row met at every corner
+on the extraction. The converter's rows still run on the schematics: the extracted comparator is too slow for
+the coarse window at the slow corner (doc/design_review.rst, F4). The slow corners, the comparator's offset at
+the bottom of the range, the model, the test logic and the datasheet are open (signoff/pending).
 
 ```
  VIN -/\/- [T/H] - VH -+- 3 coarse comp (taps 4, 8, 12) - C1..C3 - decode - S0..S3 - 3 x mux4 - Y1..Y3
@@ -16,13 +17,15 @@ at the bottom of the range, the drawn core, the model, the test logic and the da
 ```
 
 Blocks (schematics/, netlisted into netlist/ by `make netlist`): escflash_th (CMOS switch onto a cap_cmim hold
-capacitor), escflash_ladder (16 rppd segments, 1.62 kohm), escflash_bias, escflash_comp (PMOS input pair,
-NMOS cross-coupled first stage, a double-tail detector stage and a NOR SR latch), escflash_mux4 (four
-transmission gates and a precharge gate from VIN), escflash_decode (freeze latches on C1..C3, TEST/SEG latches,
-ones count, one-hot selects gated by SEL), escflash_clkgen (kit buffers, transistor NANDs and two rppd delays),
-escflash_enc (ones count of F1..F3 and four flip-flops). netlist/escflash_core.spice and netlist/escflash.spice
-are hand-written. The design notes (doc/design-notes.md) hold each failure met and each budget moved; the
-design-review findings and their runs are in doc/design_review.rst.
+capacitor), escflash_ladder (16 rppd segments, 1.62 kohm), escflash_bias, escflash_comp (PMOS input pair with
+isolation devices, NMOS cross-coupled first stage, a double-tail detector, a NOR SR latch and a one-gate output;
+tail always on), escflash_mux4 (four transmission gates and a precharge gate from VIN), escflash_decode (freeze
+latches on C1..C3 written by clocked inverters, TEST/SEG latches, ones count, one-hot selects gated by SEL),
+escflash_clkgen (kit buffers, transistor NANDs and two rppd delays), escflash_enc (ones count of F1..F3 and four
+flip-flops). netlist/escflash_core.spice and netlist/escflash.spice are hand-written. layout/escflash.tcl draws
+escflash_mux4, escflash_comp (common-centroid pairs with dummies) and escflash_core with the kit's Magic device
+generators; signoff/escflash_core.toml checks them. The design notes (doc/design-notes.md) hold each failure met,
+each budget moved and the crossings; the design-review findings and their runs are in doc/design_review.rst.
 
 ## Results
 
@@ -65,11 +68,16 @@ DNL/INL over their limits come from the same comparator (DR10, DR15).
 
 Set-up and tests on a fresh machine (CI: `bash .ci/run`):
 
-    make test      # netlists regenerated and compared, pytest on meas/, signoff run signoff/escflash.toml
-    make demo      # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
+    make test       # netlists regenerated and compared, pytest on meas/, the layout, then signoff run of
+                    # signoff/escflash_core.toml (DRC, LVS, core row, layout fault) and signoff/escflash.toml
+    make layout     # layout/escflash.tcl in Magic: build/layout/escflash_{mux4,comp,core}.{mag,gds}
+    make render     # doc/escflash_core_layout.png from the core's GDS (KLayout)
+    make extract    # the drawn cells' extractions, fingers joined (layout/merge_fingers.py), build/extracted/merged/
+    make crossings  # each block's shortest bench at the four crossing corners of signoff/crossings.toml (not in CI)
+    make demo       # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
 
-`make test` takes about 75 minutes on 8 cores: the 30 mismatch samples of the ramp dominate (a ramp is
-about 13 minutes of one core). `make demo` takes about 15 minutes.
+`make test` takes CI_TIME on 8 cores: the 30 mismatch samples of the ramp dominate (a ramp is about 13 minutes
+of one core). `make demo` takes about 15 minutes.
 
 The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:
 only SIGNOFF PASS is signed off.

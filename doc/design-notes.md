@@ -89,3 +89,99 @@ signoff/escflash.toml or a private copy of it that lists the same cells (each bl
   shared the machine (18:31 to 18:44); the signoff run holds about 39 ramp-lengths (31 ramps at tt, 4 corner
   ramps, the 250 MS/s ramp, the test-mode bench of about two ramps, steps). The clean-clone CI run of 2026-12-22 took 4580 s on 8 cores
   (the test-mode bench, about two ramps long, runs last and sets the end).
+
+## Failures met in closing the corners and drawing the core (issue: corners, mismatch, drawn core)
+
+Figures come from `signoff sim CONFIG BENCH --corner C` runs of 2026-12-22, on the bench named; CONFIG was
+signoff/escflash.toml or a private copy of it listing the same cells, with trial netlists where said.
+
+**Comparator, fourth cut** (escflash_comp, 44 devices). Tail 160u (243 uA at tt), pair 10u/0.4u, isolation
+6u, cross pair 3u, resets 1.2u/0.26u, detector inputs 1u/0.2u, and an output gate OUT = not (R + QB SB) that
+rises one gate after the detector instead of three. `comp_speed`: 350 / 417 / 458 ps (top / mid / bottom) at tt,
+592 / 391 / 411 ps at slow (third cut 685 / 615 / 702); DR15 V(CS) - V(D1) 194 mV at tt, 135 mV at slow (was 71
+and 47); `comp_coarse`: no late 2.5 mV coarse decision at any corner (t_coarse 285 / 392 / 407 / 214 ps at
+tt / slow / slow_hot / fast). Offset over 10 samples at tt: sigma 8.06 / 3.36 / 2.53 mV at vcm 0.075 / 0.25 /
+0.425 V, mean -9.4 / -8.4 / -8.3 mV. Failures met on the way:
+- *Reset latched with twice the tail current*: the 0.3u resets could not hold LA and LB against the cross pair at
+  slow (LA 0.05 V, LB 0.73 V with CKB high). Fix: resets 1.2u/0.26u.
+- *Three gates from the detector to OUT* (S, QB, OUT): about 185 ps at slow, rising decisions 120 ps slower
+  than falling ones. Fix: the output gate above (483 -> 407 ps on that trial).
+- *Wider isolation devices lower D1 but slow the latch*: 24u isolation gave DR15 116 mV but 1049 ps at slow; the
+  latch nodes must climb to the NMOS threshold from D1's level. Not fixed in this topology.
+- *Longer latch and detector devices* (L 0.5u for the lower threshold): 911 ps from the added capacitance.
+- *A strong detector cross PMOS (1u)* latched early wrong splits: forced conversions wrong at vcm 0.075 V in 2 of
+  5 samples. Fix: back to 0.2u.
+- *Strong-inversion pairs at the bottom of the range*: 12u and 16u pairs at L 0.5u gave wrong 1 mV decisions at
+  0.075 V: INN, behind 1.5 kohm and 40 fF, moves +9 mV in the first 50 ps of evaluation against +3 mV on the held
+  INP, a 6 mV differential kick. 8u and 10u pairs at L 0.4u decide right.
+- *An offset outlier from the resets*: 0.6u/0.13u resets (sigma Vt about 14 mV) gave one sample at -23.6 mV at vcm
+  0.25 V. Fix: 1.2u/0.26u.
+- *DR15 met in reset does not keep the pair saturated while it evaluates*: D1 follows LA up; at 0.075 V the
+  isolation devices' overdrive sets sigma (4u: about 12 mV and a sample with no trip point; 6u: 8.1 mV; 12u/0.26u:
+  6.2 mV on 5 samples but 793 / 587 / 935 ps at slow). Open: offset_sigma at 0.075 V.
+- Tried and dropped: the isolation well tied to its drain (DR15 105-141 mV, but the losing side forward-biases and
+  decisions were lost); a differential detector for the R/S hazard (twice the delay, a wrong decision at fast); an
+  LA-LB equaliser (sigma 5.2 mV and slower); L 0.13u detector inputs; a shorter tail.
+- Open, the architecture's rule that the SR latch ignore the common rise of both latch nodes: SA and SB fall
+  together before they split, and min(R, S) reaches 1.05 V at tt, 0.17 V at slow, 0.85 V at slow_hot, 1.31 V at
+  fast (scratch deck of the comparator alone); the decision still ends right.
+
+**Clock generator, decode and mux** (timing at the slow corners).
+- *CKBF at 1.76 ns at slow*: the 19u window gave 652 ps at slow, six inverters put SEL 327 ps after FRZ, CKBC fell
+  121 ps after TRK. Fix: SEL three gates from the window's end like FRZ, a stronger input buffer and NANDs, the
+  window rppd driven by an inv_4. A first cut with a 9u window and a 16u CKBF delay (window 325 ps at tt, CKBF
+  942 ps at tt, 1369 ps at slow) broke the converter at tt: step 7 code errors and a VH kick of 0.23 LSB
+  (`step`, tt), against 0 with the earlier clock generator and the new decode and mux (trial configs mixing old
+  and new netlists). Fix: window 14u, CKBF delay 26u (CKBC 117-513 ps, SEL 600, CKBF 1142 at tt; 177-733, 881,
+  1629 at slow): step 0 code errors at tt and at slow.
+- *Edges above 60 ps* (62.6 ps at slow_hot, 95 ps on SEL once its bench carried the real decode). Fix: larger
+  drivers and smaller select NANDs: worst edge 53.6 ps at slow with the 14u/26u delays.
+- *The mux bench's ideal selects hid a tap kick*: with the real decode and clock generator the old mux read 0.57 LSB
+  at tt: the decode's S_kB falls one gate before S_k rises, and the tap-side dummy (as large as the NMOS) and the
+  PMOS overlap pull the tap about 4 LSB down; it recovers through the ladder in about 100 ps. Fix: dummy 0.5u,
+  PMOS 1u (dummy 6u / 3u / 2u / 1u / 0.5u: 0.69 / 0.45 / 0.33 / 0.21 / 0.13 LSB at tt).
+- *Mux slow at the top taps at slow* (0.43 LSB with the 3u NMOS). Fix: NMOS 6u ng 4; a 16u ladder segment helped
+  little (0.136 -> 0.116 LSB).
+- *Decode slow at slow* (18 errors at slow, 16 at slow_hot, `decode_check`): seven gates from C to Q0 and the latch
+  written through a transmission gate from a 0.6u inverter. Fix, partial: clocked inverters write the latch from
+  the pin, Q1 one gate from the latch node, the select terms on their own rail (186 devices): 5 errors at slow
+  and slow_hot, all the bench's check 1 (Q0 settles 140-170 ps after FRZ against 100 ps). The comparator's
+  output now drives about 5 fF a C pin (2.4 fF before).
+- *Select hazard with late terms*: a term settling after SEL turned a wrong select on, held by 1.5u pull-ups.
+  Fix: 2u pull-ups and stronger term gates.
+- **Trapezoidal integration breaks at fast.** To shorten the ramp, the converter decks were tried with
+  method=trap (ramp deck cut to 28 conversions, `signoff sim build/lead/speed.toml`, private copy): 50 s
+  against 73 s with gear at tt, VH within -0.35..+0.66 mV of a reltol 1e-4 run (gear at 1e-3: +0.5..+1.0 mV),
+  but at fast it stopped at 0.1 ns with 'timestep too small' (node vrefl). Kept: gear. Also tried at tt,
+  no gain: a 200 ps step limit (71.9 s), vntol 1e-5 with abstol 1e-10 (71.7 s), trtol 10 (71.2 s). Device
+  evaluation is 93 % of the run (644 MOS: comparators 240, decode 176, encoder 102, clock generator 72).
+- **DR4: a coarse decision on its trip point gives codes 5 and 6 for an input on tap 8** (`dr4_freeze`, tt,
+  before this issue's block changes): with the input bisected to within 1.2 uV of the converter's transition 8,
+  after a conversion above (code 9), the fine comparators saw references that had not settled: 3 of 56 test
+  conversions read 5 or 6. An undecided C2 at FRZ's rise reaches the freeze latch undecided, and the latch
+  and the count resolve late, so the selects and the mux outputs come late.
+- **T/H bench unloaded and ideally clocked** (issue repair 3). benches/th_settle.sp drove TRK from ideal 50 ps
+  edges and left VH bare. Fed by escflash_clkgen through rs_clk and loaded by the six comparators' inputs and
+  the three muxes' precharge gates, the full-scale step settles to 0.29 LSB at 1.5 ns at slow (0.003 at tt),
+  against 0.05: TRK rises 442 ps after CLK's rise at slow (its NAND waits for the delayed select-off signal,
+  break before make), which leaves the switch about 1.06 ns. Its droop measure also spanned a track phase;
+  it now runs over one hold. Pedestal variation 0.18 LSB at tt, 0.15 at slow (the budget says 0.1).
+
+## Crossings (`make crossings`, outside CI)
+
+Run on 2026-12-22 on the schematics of this issue's blocks (comparator fourth cut, clock generator with 14u/26u
+delays), corners of signoff/crossings.toml: x_ss_cold (ss, 1.08 V, -40 C, typical passives), x_ff_lowv_hot
+(ff, 1.08 V, 105 C), x_ss_bcs (ss, 1.08 V, -40 C, bcs resistors and capacitors), x_ff_wcs (ff, 1.32 V, -40 C,
+wcs). Part 1 (`signoff sim signoff/crossings.toml th_settle comp_speed comp_coarse enc_check --corner ...`):
+
+| bench | x_ss_cold | x_ff_lowv_hot | x_ss_bcs | x_ff_wcs | budget |
+|---|---|---|---|---|---|
+| th_settle settle_err_lsb | 0.262 | 0.0016 | 0.215 | 0.0030 | 0.05: fails at both ss crossings, as at slow (F2) |
+| comp_speed t_dec_ps (top) | 587 | 536 | 582 | 323 | 400: fails at three, as at slow (R1) |
+| comp_speed vcsd_lo_mv | 140 | - | - | 219 (least 140) | 100: met |
+| comp_coarse coarse_late | 0 | 0 | 0 | 0 | 0: met (t_coarse 386 / 458 / 380 / 230 ps) |
+| enc_check enc_errors_setup | 0 | 0 | 0 | 0 | 0: met |
+
+No block stops working at a crossing; the misses are the same as at the slow corner and stay listed under their
+rows (dr6_th_settle, dr7_comp_speed). At x_ff_lowv_hot the comparator's rising decisions are the slow ones
+(579 ps at the bottom of the range against 276 ps falling).
