@@ -48,28 +48,29 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - A coarse decision finishing during the fine decision changes the segment under it.
      - high
      - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
-     - ``decode_check``: coarse bits changing within 40 ps of FRZ's rise give only segment k-1 or k. The
-       converter run with VH within 10 uV of a coarse tap at slow belongs to the corners issue.
-     - 0 wrong segments at tt, fast; listed for slow (row decode_errors).
+     - ``decode_check`` (row decode_errors); ``dr4_freeze``: the converter with its input bisected onto each
+       coarse trip point at slow (row dr4_freeze, see F1).
+     - ``dr4_freeze`` at slow: 5 / 6 / 5 wrong of 56 at taps 4 / 8 / 12 before the last decode change; CI
+       figure in the README: unmet, listed.
    * - DR5
      - Mux settling misses its window.
      - high
-     - Ladder at 1.62 kohm (DR14); CKBF's fall after SEL by the RC delay R2.
-     - ``mux_settle`` at every corner (row dr5_mux_settle), all three muxes switching.
-     - One-segment moves 0.043 LSB at tt; the far-end move that the row gates 0.14 LSB at tt, 0.51 at slow,
-       0.33 at slow_hot, 0.07 at fast (CI): unmet, listed.
+     - Ladder at 1.62 kohm (DR14); mux NMOS 6u, dummies 0.5u; CKBF's fall after SEL by the RC delay R2 (26u).
+     - ``mux_settle`` at every corner with the real decode and clock generator (row dr5_mux_settle, one-segment
+       moves; dr5_mux_far printed), all three muxes switching.
+     - CI figure in the README: unmet, listed (see R2).
    * - DR6
      - The T/H switch's dead zone at the top of the range at slow.
      - high
      - NMOS 36 um sized at ss, -40 C, 1.08 V, 0.45 V, body effect included.
-     - ``th_settle`` at slow (row dr6_th_settle).
-     - 0.048 LSB at slow (CI): met.
+     - ``th_settle`` at slow (row dr6_th_settle), now clocked by the clock generator and loaded (R3).
+     - 0.048 LSB unloaded (earlier CI); loaded and clocked, see F2: unmet, listed.
    * - DR7
      - PMOS input pair starved at the top of the range at slow.
      - high
-     - Tail drop budget; third cut of the comparator (double-tail detector).
+     - Tail drop budget; fourth cut of the comparator (R1).
      - ``comp_speed`` at slow, inputs fed as in the converter (row dr7_comp_speed).
-     - 685 ps against 400 (third cut, ``comp_speed`` slow): unmet, listed.
+     - 592 ps against 400 (fourth cut, ``comp_speed`` slow): unmet after four recorded attempts, listed.
    * - DR8
      - TEST or SEG changing inside a conversion mixes old and new.
      - high
@@ -99,15 +100,16 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - DR12
      - An unfinished coarse decision keeps the previous conversion's bit.
      - high
-     - Faster comparator (third cut) and a coarse window of 467 ps at tt.
-     - ``comp_coarse`` at every corner (row dr12_coarse).
-     - 0 late at tt and fast; 4 of 6 late at slow, 3 at slow_hot: listed.
+     - Fourth-cut comparator; coarse window 398 ps at tt, 558 ps at slow (``clkgen_timing``).
+     - ``comp_coarse`` at every corner (row dr12_coarse), with the architecture's 480 ps window (R3: open).
+     - 0 late at every corner on the schematic (t_coarse 285 / 392 / 407 / 214 ps); the extracted comparator is
+       late at slow (F4).
    * - DR13
      - The comparator's time goes into charging its latch nodes.
      - high
      - Double-tail detector: the second stage needs LA, LB above a threshold, not their difference.
      - ``comp_speed``, ``comp_coarse``.
-     - 428 ps at tt for 1 mV at the top (from 710): partly mended; slow still over budget.
+     - 350 ps at tt for 1 mV at the top (first cut 710): partly mended; slow still over budget (R1).
    * - DR14
      - Mux settling is set by the shared ladder.
      - high
@@ -117,9 +119,10 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - DR15
      - Input pair in triode at the bottom of the range.
      - medium
-     - Wider isolation devices in wells tied to their sources; not enough.
+     - Pair 10u/0.4u (more |Vgs|) against isolation 6u in wells tied to their sources.
      - ``comp_speed``: V(CS) - V(D1) at 0.05 V (row dr15_headroom).
-     - 71 mV at tt, 47 mV at slow against 100: unmet, listed.
+     - 194 mV at tt, 135 mV at slow (``comp_speed``): met. The pair still leaves saturation while it evaluates
+       at the bottom of the range (offset sigma at 0.075 V, design notes).
    * - Case 1
      - Freezing the count, not C1..C3, can select a segment far from the input.
      - high
@@ -137,8 +140,9 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Once drawn, escflash_core and escflash_comp are listed with their layout keys so that every converter
        deck simulates the extraction.
-     - Not built yet (pending: extracted_core).
-     - not built yet
+     - The core is drawn and checked (``signoff run signoff/escflash_core.toml``: DRC, LVS, core_decisions);
+       the converter's rows still run on the schematics (F4; pending: extracted_core).
+     - open
    * - Case 4
      - Mux settling budget ignores three muxes loading the ladder together.
      - high

@@ -149,6 +149,8 @@ tt / slow / slow_hot / fast). Offset over 10 samples at tt: sigma 8.06 / 3.36 / 
   output now drives about 5 fF a C pin (2.4 fF before).
 - *Select hazard with late terms*: a term settling after SEL turned a wrong select on, held by 1.5u pull-ups.
   Fix: 2u pull-ups and stronger term gates.
+
+**Simulation time, DR4 and the T/H bench.**
 - **Trapezoidal integration breaks at fast.** To shorten the ramp, the converter decks were tried with
   method=trap (ramp deck cut to 28 conversions, `signoff sim build/lead/speed.toml`, private copy): 50 s
   against 73 s with gear at tt, VH within -0.35..+0.66 mV of a reltol 1e-4 run (gear at 1e-3: +0.5..+1.0 mV),
@@ -159,13 +161,65 @@ tt / slow / slow_hot / fast). Offset over 10 samples at tt: sigma 8.06 / 3.36 / 
   before this issue's block changes): with the input bisected to within 1.2 uV of the converter's transition 8,
   after a conversion above (code 9), the fine comparators saw references that had not settled: 3 of 56 test
   conversions read 5 or 6. An undecided C2 at FRZ's rise reaches the freeze latch undecided, and the latch
-  and the count resolve late, so the selects and the mux outputs come late.
+  and the count resolve late, so the selects and the mux outputs come late. At slow, with the fourth-cut
+  comparator and the 14u/26u delays, 5 / 6 / 5 of 56 test conversions were wrong at taps 4 / 8 / 12, most after
+  a conversion above, reading far below 4k-1 (`dr4_freeze`, slow). Not mended; the row is listed.
 - **T/H bench unloaded and ideally clocked** (issue repair 3). benches/th_settle.sp drove TRK from ideal 50 ps
   edges and left VH bare. Fed by escflash_clkgen through rs_clk and loaded by the six comparators' inputs and
   the three muxes' precharge gates, the full-scale step settles to 0.29 LSB at 1.5 ns at slow (0.003 at tt),
-  against 0.05: TRK rises 442 ps after CLK's rise at slow (its NAND waits for the delayed select-off signal,
+  against 0.05, with the clock generator of that moment (9u/16u delays): TRK rises 442 ps after CLK's rise at slow (its NAND waits for the delayed select-off signal,
   break before make), which leaves the switch about 1.06 ns. Its droop measure also spanned a track phase;
   it now runs over one hold. Pedestal variation 0.18 LSB at tt, 0.15 at slow (the budget says 0.1).
+
+**Converter step at slow_hot and fast** (after the 14u/26u delays: step 0 / 0 / 3 / 1 code errors at tt / slow /
+slow_hot / fast on schematics).
+- *Coarse decision taken during the sampling edge's disturbance at fast* (11 -> 4 read 3): VH dips about 30 mV at
+  TRK's fall (the switch's feedthrough) and returns 25 ps later; while it is low, c1's pair drain D1 charged 12 mV
+  above D2, and with CKBC falling only 38 ps after TRK that charge went into LA and decided the latch against a
+  +10 mV input. Fix: an inverter pair ahead of the window NAND and its driver; CKBC now falls 117 / 184 / 80 ps
+  after TRK at tt / slow / fast (outside the plan's 50-100 ps at tt and slow; its lower end was the real limit).
+- *Select terms after SEL at slow_hot* (5 -> 10 read 11, 14 -> 7 read 6, 6 -> 8 read 10): a coarse bit resolving
+  about 250 ps before FRZ reached the select terms about 430 ps after FRZ through a slow latch write and an
+  under-sized term rail into about 20 fF, so the previous segment's select came on. Fix: term rail 2.5u/5u,
+  clocked inverters' enables 3u/6u, NMAJ pull-downs 2.5u, Q1's majority gate off the latch node (188 devices).
+  Select settling 438 -> 174 ps at slow (`decode_check`); Q now settles later after the freeze, so the bench's
+  check 1 (Q 100 ps after FRZ) counts 17 errors at slow and slow_hot (5 before). Step: 0 code errors at all four
+  corners (`signoff sim` of a private copy, schematics); CKBF falls at 1205 / 1728 / 1639 / 939 ps at tt / slow
+  / slow_hot / fast; 250 MS/s at slow still 15 errors (CKBF too late for a 2 ns period).
+
+**The drawn core** (layout/escflash.tcl; `signoff run signoff/escflash_core.toml`: DRC, LVS and core_decisions met,
+SIGNOFF PASS). Failures met, first pass then second:
+- *Metal2 too close on small devices*: the generator's gate via sat too close to the drain via under 0.58 um a
+  finger. Fix: gate contact moved 0.45 um out, with an own via.
+- *pSD.i / pSD.j*: with the gate contact on top only, the guard ring came within 0.22 um of the gate. Fix: ring
+  pushed 0.45 um away.
+- *M1.b and M1.d*: adjacent gate pads at minimum pitch, too little Metal1 on small devices' contacts. Fix: narrow
+  own gate vias, Metal1 patches.
+- *Wrong device width*: Tcl's integer division (6/4 gave 1); LVS caught it. Fix: double().
+- *Latch nodes at about 90 fF*: every net's vertical at the cell's right edge. Fix: verticals near their devices,
+  aligned device groups (19.5 fF).
+- *Clock coupling*: CKB coupled 3.25 fF onto LB, 14 wrong decisions at tt in `core_taps`. Fix: clock tracks behind
+  a VSS shield track.
+- *Pair imbalance and SA-SB coupling (10.4 fF)*: neighbouring tracks and spines 0.6 um apart. Fix: no neighbour
+  track beside a pair net, mates three slots apart, an LA trim chosen with `core_taps` at slow (4.7 fF).
+- *F3 always 0*: Y3's track ran beside CKBF (11.6 fF). Fix: mux outputs on the lowest levels behind an empty
+  level; comparator-only nets above the muxes at 4.5 um pitch.
+- *core_decisions 5 at slow and slow_hot* (first pass, +0.5 LSB decisions read 0): wiring on LA/LB 19.5 fF, SA/SB
+  30.5 fF, Y 42 fF. Fix (second pass): LA/LB 18.2/19.1, SA/SB 19.7/19.6, Y 33 fF: 0 at every corner.
+- *Dummies impossible with ng = 2 drawn A B B A*: each pair device drawn as 4 fingers of W/4, sources outside,
+  shorted dummies at both ends; LVS sums parallel widths.
+- *Open: the extracted comparator is too slow at slow.* `comp_coarse` on the extraction: 2.5 mV decisions in 664
+  to 852 ps against 392 ps on the schematic; on the first pass the rising 1 mV decisions of `comp_speed` were
+  lost at slow. Every node carries 14 to 20 fF, from a device a ring and a stub to a channel track for every
+  terminal; a compact comparator (shared diffusion, compact latch cells) is the next step. Until then the
+  converter's rows run on the schematics (pending: extracted_core).
+- *Extraction size*: Magic writes every finger as a device: the core's extraction holds 615 transistors for the
+  schematic's 309, which would make every converter run about 1.5 times longer. layout/merge_fingers.py joins each
+  transistor's fingers (same model, gate, bulk, length, source and drain nets) into one device; on the first
+  extracted comparator `comp_speed` at tt gave 682 ps merged against 719 ps unmerged (5 %).
+- *Power with the wiring*: `power` at tt on the first pass's extraction gave 2.83 mW against 2.5 (2.47 mW on the
+  schematics); a 120u tail gave 2.08 mW on schematics but a code error at tt in the step. Kept 160u; the power of
+  the extracted core stays to be judged once it is simulated in the converter.
 
 ## Crossings (`make crossings`, outside CI)
 
