@@ -4,7 +4,7 @@ Design review: findings and the runs that show them
 One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
 (DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
 R6) and of the findings met while closing the corners (F1 to F5), in the project's own words. A figure names
-its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-22 (its
+its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23 (its
 table is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
 private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
 is checked by ``signoff run signoff/escflash_core.toml`` but not yet simulated in the converter (F4).
@@ -28,7 +28,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        CKBF's fall.
      - ``step`` at tt: VH at CKBF's fall minus VH held at sampling, over all 12 segment changes
        (row dr1_vh_kick).
-     - 0.08 LSB at tt against 0.05 (CI): unmet, listed. The coarse pairs' source node recovers over about
+     - 0.074 LSB at tt against 0.05 (CI): unmet, listed. The coarse pairs' source node recovers over about
        1 ns after reset.
    * - DR2
      - The same kick on references of unequal impedance gives tap-dependent offsets.
@@ -36,35 +36,34 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Isolation devices between pair and latch; the offset bench drives the reference through the middle
        tap's ladder resistance and one mux gate.
      - ``offset``: mean over 30 samples per vcm (row dr2_offset_mean, printed).
-     - About -9 mV at each vcm (CI): a common shift of every threshold, printed; the pedestal of the held
-       input explains about 2.5 mV of it, the rest is not traced yet.
+     - -10.2 / -9.2 / -9.1 mV at vcm 0.075 / 0.25 / 0.425 V (CI), printed: the reference's larger kick
+       behind the mux and ladder (F3).
    * - DR3
      - A switched tail makes the trip point depend on the previous sample.
      - high
      - Continuous tail: the reset state is a DC state.
      - ``offset``: trip point after a conversion at 0.05 V against one at 0.45 V (row dr3_memory).
-     - 0.024 LSB worst over the three vcm at tt (CI): met.
+     - 0.034 LSB worst over the three vcm at tt (CI): met.
    * - DR4
      - A coarse decision finishing during the fine decision changes the segment under it.
      - high
      - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
      - ``decode_check`` (row decode_errors); ``dr4_freeze``: the converter with its input bisected onto each
        coarse trip point at slow (row dr4_freeze, see F1).
-     - ``dr4_freeze`` at slow: 5 / 6 / 5 wrong of 56 at taps 4 / 8 / 12 before the last decode change; CI
-       figure in the README: unmet, listed.
+     - 3 / 0 / 4 wrong of 56 at taps 4 / 8 / 12 at slow (CI): unmet, listed.
    * - DR5
      - Mux settling misses its window.
      - high
      - Ladder at 1.62 kohm (DR14); mux NMOS 6u, dummies 0.5u; CKBF's fall after SEL by the RC delay R2 (26u).
      - ``mux_settle`` at every corner with the real decode and clock generator (row dr5_mux_settle, one-segment
        moves; dr5_mux_far printed), all three muxes switching.
-     - CI figure in the README: unmet, listed (see R2).
+     - 0.144 LSB worst, at slow (CI): unmet, listed (see R2).
    * - DR6
      - The T/H switch's dead zone at the top of the range at slow.
      - high
      - NMOS 36 um sized at ss, -40 C, 1.08 V, 0.45 V, body effect included.
      - ``th_settle`` at slow (row dr6_th_settle), now clocked by the clock generator and loaded (R3).
-     - 0.048 LSB unloaded (earlier CI); loaded and clocked, see F2: unmet, listed.
+     - 0.048 LSB unloaded (earlier CI); 0.31 LSB loaded and clocked at slow (CI): unmet, listed (F2).
    * - DR7
      - PMOS input pair starved at the top of the range at slow.
      - high
@@ -88,15 +87,17 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - In-converter sigma ceiling 3.0 mV.
      - offset_sigma beside the dnl and inl rows in the README table.
-     - Offset sigma 8.1 / 3.6 / 3.3 mV at vcm 0.075 / 0.25 / 0.425 V (CI): unmet at the bottom of the range.
+     - Offset sigma 6.97 / 3.17 / 2.55 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.0 LSB (1 of 30 over), INL
+       0.95 LSB (6 of 30 over) (CI): unmet.
    * - DR11
      - Simulation time never measured.
      - medium
      - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
        encoder flip-flops of 16 devices.
      - Times in the design notes; CI's wall time printed by ``.ci/run``.
-     - A 256-conversion ramp about 13 minutes on one core at tt; CI 4580 s on 8 cores (under the 75-minute
-       ceiling, over the 30-minute aim).
+     - A 256-conversion ramp about 13 minutes on one core at tt; CI 4722 s on 8 cores (over the 75-minute
+       ceiling and the 30-minute aim: unmet). Trapezoidal integration (30 % faster) failed at fast; the
+       extraction's fingers are joined for simulation (layout/merge_fingers.py).
    * - DR12
      - An unfinished coarse decision keeps the previous conversion's bit.
      - high
@@ -165,8 +166,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Row dr5_mux_settle now gates the one-segment moves at each corner's own CKBF fall, with the real decode
        and clock generator; the 16-LSB move is printed (dr5_mux_far, stretch). Mux NMOS 6u, dummies 0.5u.
      - ``mux_settle`` at every corner.
-     - One-segment 0.156 LSB at tt and 0.169 at slow (``mux_settle``, 14u/26u clock delays): unmet, listed;
-       CI figures in the README.
+     - One-segment 0.134 / 0.144 / 0.112 / 0.144 LSB at tt / slow / slow_hot / fast (CI): unmet, listed;
+       far-end 0.23 LSB (CI, printed).
    * - R3
      - Repair 3: block benches fed from ideal sources and unloaded.
      - medium
@@ -203,15 +204,16 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - None yet in the decode; the bench ``dr4_freeze`` (taps 4, 8, 12; after a conversion below, above and at
        the same level; trip point +-1 and +-10 uV) is a row at slow.
      - ``dr4_freeze`` at slow (row dr4_freeze).
-     - 3 of 56 test conversions wrong at tt (``dr4_freeze``, tt, before this issue's block changes); slow in CI.
+     - 3 of 56 test conversions wrong at tt (``dr4_freeze``, tt, before this issue's block changes); 3 / 0 / 4
+       of 56 at taps 4 / 8 / 12 at slow (CI): unmet, listed.
    * - F2
      - The T/H loaded and clocked as in the converter misses its settling at slow: TRK rises late after CLK's rise
        (its NAND waits for the select-off signal, break before make), and VH carries the six input pairs.
      - high
      - Not yet mended (a faster break-before-make path or a wider switch).
      - ``th_settle`` at slow (row dr6_th_settle).
-     - 0.29 LSB at slow against 0.05 (``th_settle``, slow, with the 9u/16u clock delays); CI figure in the
-       README. Pedestal variation 0.18 LSB at tt against the 0.1 budget.
+     - 0.29 LSB at slow with the 9u/16u clock delays (``th_settle``, slow); 0.31 LSB at slow with the final
+       clock generator (CI): unmet, listed. Pedestal variation 0.18 LSB at tt against the 0.1 budget.
    * - F3
      - A systematic offset of about -8.4 mV in every comparator fed as a fine one: INN behind the mux and ladder
        moves more than the held INP at the start of evaluation (a differential kick), 0.34 LSB against the
@@ -236,4 +238,5 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - medium
      - Kept 160u: a 120u tail gave 2.08 mW but a code error at tt in the step (fine decisions' margin, F3).
      - ``power`` at tt (row power).
-     - CI figure in the README.
+     - 2.49 mW at tt on the schematics (CI): met, with 0.5 % margin; the extracted core's power is not judged
+       yet.

@@ -29,40 +29,44 @@ each budget moved and the crossings; the design-review findings and their runs a
 
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-22 (verdict SIGNOFF OPEN,
-CI wall time 4580 s). All on schematics: the core is not drawn yet, so no row is on the extracted core that the
-specification asks for. Worst figure and where it occurs; pending rows are in signoff/pending with their reasons.
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-23 (verdict SIGNOFF OPEN, CI
+wall time 4722 s). Every converter row is on the **schematics**: the core is drawn and checked on its own
+(`signoff run signoff/escflash_core.toml` in the same CI: DRC and LVS clean, core_decisions 0 wrong decisions at
+all four corners on the **extracted** core, the planted layout fault caught), but the converter does not
+simulate its extraction yet (pending: extracted_core). Worst figure and where it occurs; pending rows are in
+signoff/pending with their reasons.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| codes_step | 0 | 5 code errors | slow (0 at tt and fast, 2 at slow_hot) | pending |
-| codes_ramp | 0 | 4 code errors | slow_hot (0 at tt and fast, 3 at slow) | pending |
-| offset_sigma | <= 4 mV | 8.1 / 3.6 / 3.3 mV at vcm 0.075 / 0.25 / 0.425 V; 2 samples at 0.075 V give no trip point | tt, 30 samples | pending |
-| missing_codes | 0 | 0 in each of 30 samples | tt | met |
-| dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt sample 6 | pending |
-| inl | <= 0.65 LSB | 1.01 LSB (15 of 30 samples over) | tt sample 29 | pending |
+| codes_step | 0 | 0 code errors | every corner (schematic) | met |
+| codes_ramp | 0 | 1 code error | slow (0 at tt, slow_hot, fast) (schematic) | pending |
+| offset_sigma | <= 4 mV | 6.97 / 3.17 / 2.55 mV at vcm 0.075 / 0.25 / 0.425 V, mean -10.2 / -9.2 / -9.1 mV | tt, 30 samples (schematic) | pending |
+| missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
+| dnl | <= 0.9 LSB | 1.0 LSB (1 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| inl | <= 0.65 LSB | 0.95 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
 | sndr | >= 23 dB | none | - | pending: model not built |
-| power | <= 2.5 mW | 1.42 mW (VDD 1.32, references 0.10) | tt | met |
-| testmode | <= 0.2 LSB | 0 LSB | tt | met |
+| power | <= 2.5 mW | 2.49 mW | tt (schematic) | met |
+| testmode | <= 0.2 LSB | 0 LSB | tt (schematic) | met |
 | model_levels | <= 0.15 LSB | none | - | pending: model not built |
 | logic_bench, logic_reset, flow_* | specification | none | - | pending: test logic not built |
 | codes_step_250 (stretch) | 0 | 15 | slow, 250 MS/s | printed |
-| codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
-| dr1_vh_kick (project) | <= 0.05 LSB | 0.081 LSB | tt | pending |
-| dr3_memory (project) | <= 0.05 LSB | 0.024 LSB | tt | met |
-| dr5_mux_settle (project) | <= 0.1 LSB | 0.51 LSB (0.14 at tt, far-end move) | slow | pending |
-| dr6_th_settle (project) | <= 0.05 LSB | 0.0479 LSB | slow | met |
-| dr7_comp_speed (project) | <= 400 ps | 684 ps (428 ps at tt) | slow | pending |
-| dr8_seg_toggle (project) | 0 | 0 mixed codes | tt | met |
-| dr12_coarse (project) | 0 | 4 of 6 late | slow (0 at tt and fast) | pending |
-| dr15_headroom (project) | >= 100 mV | 47 mV (71 at tt) | slow | pending |
-| decode_errors (project) | 0 | 18 (0 at tt, 1 at fast) | slow | pending |
-| enc_errors (project) | 0 | 0 | every corner | met |
-| clk_edges (project) | <= 60 ps | 62.6 ps (41 at tt) | slow_hot | pending |
+| codes_ramp_250 (stretch) | 0 | 4 | slow, 250 MS/s | printed |
+| core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
+| dr1_vh_kick (project) | <= 0.05 LSB | 0.074 LSB | tt (schematic) | pending |
+| dr3_memory (project) | <= 0.05 LSB | 0.034 LSB | tt (schematic) | met |
+| dr4_freeze (project) | 0 | 4 of 56 wrong (3 at tap 4, 0 at tap 8) | slow (schematic) | pending |
+| dr5_mux_settle (project) | <= 0.1 LSB | 0.144 LSB (0.134 tt, 0.112 slow_hot, 0.144 fast) | slow (schematic) | pending |
+| dr6_th_settle (project) | <= 0.05 LSB | 0.31 LSB | slow (schematic) | pending |
+| dr7_comp_speed (project) | <= 400 ps | 592 ps (350 ps at tt) | slow (schematic) | pending |
+| dr8_seg_toggle (project) | 0 | 0 mixed codes | tt (schematic) | met |
+| dr12_coarse (project) | 0 | 0 late | every corner (schematic) | met |
+| dr15_headroom (project) | >= 100 mV | 135 mV (194 at tt) | slow (schematic) | met |
+| decode_errors (project) | 0 | 17 (0 at tt and fast) | slow, slow_hot (schematic) | pending |
+| enc_errors (project) | 0 | 0 | every corner (schematic) | met |
+| clk_edges (project) | <= 60 ps | 58.0 ps (38 at tt) | slow_hot (schematic) | met |
 
-The offset's mean is about -9 mV at each vcm (the printed DR2 row): a common shift of every threshold, of
-which the held input's pedestal explains about 2.5 mV. Offset sigma of 8 mV at the bottom of the range and
-DNL/INL over their limits come from the same comparator (DR10, DR15).
+The offset's mean is about -9 to -10 mV at each vcm (the printed DR2 row): a common shift of every fine
+threshold, from the reference's larger kick behind the mux and ladder (doc/design_review.rst, F3).
 
 ## Use
 
@@ -76,7 +80,8 @@ Set-up and tests on a fresh machine (CI: `bash .ci/run`):
     make crossings  # each block's shortest bench at the four crossing corners of signoff/crossings.toml (not in CI)
     make demo       # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
 
-`make test` takes CI_TIME on 8 cores: the 30 mismatch samples of the ramp dominate (a ramp is about 13 minutes
+`make test` takes about 79 minutes on 8 cores (4722 s in the run above, over the 75-minute ceiling that
+the plan sets): the 30 mismatch samples of the ramp dominate (a ramp is about 13 minutes
 of one core). `make demo` takes about 15 minutes.
 
 The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:

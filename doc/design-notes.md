@@ -223,8 +223,8 @@ SIGNOFF PASS). Failures met, first pass then second:
 
 ## Crossings (`make crossings`, outside CI)
 
-Run on 2026-12-22 on the schematics of this issue's blocks (comparator fourth cut, clock generator with 14u/26u
-delays), corners of signoff/crossings.toml: x_ss_cold (ss, 1.08 V, -40 C, typical passives), x_ff_lowv_hot
+Run on 2026-12-22 (part 1, clock generator with its 14u/26u delays before the last change) and 2026-12-23
+(part 2, the final clock generator and decode) on the schematics (comparator fourth cut), corners of signoff/crossings.toml: x_ss_cold (ss, 1.08 V, -40 C, typical passives), x_ff_lowv_hot
 (ff, 1.08 V, 105 C), x_ss_bcs (ss, 1.08 V, -40 C, bcs resistors and capacitors), x_ff_wcs (ff, 1.32 V, -40 C,
 wcs). Part 1 (`signoff sim signoff/crossings.toml th_settle comp_speed comp_coarse enc_check --corner ...`):
 
@@ -236,6 +236,28 @@ wcs). Part 1 (`signoff sim signoff/crossings.toml th_settle comp_speed comp_coar
 | comp_coarse coarse_late | 0 | 0 | 0 | 0 | 0: met (t_coarse 386 / 458 / 380 / 230 ps) |
 | enc_check enc_errors_setup | 0 | 0 | 0 | 0 | 0: met |
 
+Part 2, on the final clock generator and decode (`signoff sim signoff/crossings.toml mux_settle clkgen_timing
+decode_check --corner ... -j 1`):
+
+| bench | x_ss_cold | x_ff_lowv_hot | x_ss_bcs | x_ff_wcs | budget |
+|---|---|---|---|---|---|
+| mux_settle mux_err_seg_lsb | 0.138 | 0.107 | 0.132 | 0.152 | 0.1: fails at all four, as at the locked corners (R2) |
+| mux_settle mux_err_far_lsb (printed) | 0.185 | 0.184 | 0.179 | 0.240 | printed |
+| decode_check dec_errors | 17 | 0 | 17 | 0 | 0: fails at both ss crossings, as at slow (check 1) |
+| decode_check sel_settle_ps | 174 | 129 | 174 | 86 | 150 |
+| clkgen_timing edge_max_ps | 53.6 | 38.8 | 53.6 | 25.7 | 60: met |
+| clkgen_timing CKBC low / SEL / CKBF (ps) | 274-810 / 958 / 1669 | 181-579 / 659 / 1213 | 274-787 / 936 / 1609 | 124-473 / 528 / 1040 | |
+
 No block stops working at a crossing; the misses are the same as at the slow corner and stay listed under their
-rows (dr6_th_settle, dr7_comp_speed). At x_ff_lowv_hot the comparator's rising decisions are the slow ones
+rows (dr5_mux_settle, dr6_th_settle, dr7_comp_speed, decode_errors). The crossings add no row. At x_ff_lowv_hot the comparator's rising decisions are the slow ones
 (579 ps at the bottom of the range against 276 ps falling).
+
+## CI wall time (DR11)
+
+The clean-clone run of `.ci/run` on 2026-12-23 (00:38 to 01:57 UTC, /work/ci1) took 4722 s on 8 cores, exit 0,
+SIGNOFF PASS for signoff/escflash_core.toml and SIGNOFF OPEN for signoff/escflash.toml: over the 75-minute ceiling
+of the plan and far over its 30-minute aim. The 35 ramps (30 mismatch samples, four corners, 250 MS/s) take about
+13 to 14 minutes of one core each, the test-mode bench (two ramps long) started at 01:30 and ended last, and the
+DR4 bench adds three runs of about 10 minutes at slow. A converter conversion costs about 3 s of one core, 93 % of it
+in the 644 transistors' model evaluation; trapezoidal integration (30 % faster) failed at fast. What is left: fewer
+devices in the decode (188) and the encoder (102), which do only logic.
