@@ -62,8 +62,8 @@ render: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/escflash_core.gds escflash_core doc/escflash_core_layout.png
 
 # The drawn cells' extractions for the converter's simulations: signoff extracts them (capacitance only, Magic) and
-# layout/merge_fingers.py joins each transistor's fingers into one device (the schematic's w and ng), which
-# signoff/escflash.toml names as their `extracted` netlists.
+# layout/merge_fingers.py joins each transistor's drawn fingers into one device, for the `extracted` keys that
+# signoff/escflash.toml will give them once the converter simulates the drawn core (see its comment).
 extract: layout
 	@signoff extract signoff/escflash_core.toml escflash_core escflash_comp --to build/extracted --out build/signoff/extract
 	@mkdir -p build/extracted/merged

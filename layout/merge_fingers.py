@@ -3,13 +3,14 @@
 Usage: python3 layout/merge_fingers.py IN.spice OUT.spice
 
 Magic writes every finger of a multi-finger transistor as its own device (the comparator's 40-finger tail
-becomes 40 instances of 4 um). The schematic has one device with ng fingers, and the kit's MOS model takes
-the per-finger width from w / ng, so one device with the summed w, ng = the number of fingers and the summed
-junction areas and perimeters is the same transistor to the model, at a fraction of the evaluation time. Two
+becomes 40 instances of 4 um). The kit's MOS model takes the per-finger width from w / ng, so one device with
+the summed w, ng = the number of fingers and the summed junction areas and perimeters is the same transistor
+to the model, at a fraction of the evaluation time. Two
 fingers are merged when they have the same model, gate, bulk and length and the same pair of source and drain
-nets (in either order). Every other line (capacitors, the .subckt line) is copied unchanged. The result is the
-netlist that signoff/escflash.toml names as each drawn cell's `extracted`; signoff checks it against the
-schematic and against Magic's capacitance itself.
+nets (in either order). Every other line (capacitors, the .subckt line) is copied unchanged. ng is the number
+of drawn fingers, which may exceed the schematic's where a pair is drawn in quarter fingers for its dummies.
+The result is meant for the `extracted` key of a drawn cell in signoff/escflash.toml (not set yet: see its
+comment), where signoff checks it against the schematic and against Magic's capacitance itself.
 """
 
 import re
