@@ -10,8 +10,10 @@ escflash_mux4 settling on the ladder at CKBF's fall, timed by the converter's cl
 * Periods 1-4: segment 0 1 2 3 with P at the far end of the range (test mode, start-up: 9 to 15 LSB moves).
 * Periods 5-12: each segment with P on its lower and then its upper edge tap (4s and 4s+4; also the DR4 case of a
 *   sample on a coarse threshold frozen to either segment): the converter's one-segment moves.
-* Error of each Y at CKBF's fall (mid-supply) of that period against its tap's static value, read at SEL's rise
-* (before the selects open); the worst over the three muxes and the periods of each group:
+* Error of each Y at CKBF's fall (mid-supply) of that period against its tap's static value, read at CLK's fall
+* (the selects have then been off for half a period, and no select edge has yet come: the decode's S_kB edges
+* start before SEL's mid-rise and already pull the taps by 1 to 5 mV there, so SEL's rise is no static point);
+* the worst over the three muxes and the periods of each group:
 *   mux_err_seg_lsb  one-segment moves (periods 5-12): the DR5 figure, <= 0.1 LSB
 *   mux_err_far_lsb  far-end moves (periods 1-4): printed, not gated
 * (a wrong select at CKBF's fall or a missing SEL or CKBF edge sets mux_err_seg_lsb to 99)
@@ -98,6 +100,7 @@ let selbad = 0
 let n = 1
 while n <= 12
   let tdf = n*tp + tp/2 - 0.2n
+  let tclk = n*tp + tp/2
   meas tran tsel WHEN v(sel)=$&h RISE=1 TD=$&tdf
   meas tran tck WHEN v(ckbf)=$&h FALL=1 TD=$&tdf
   let sdel = sdel + (tck - tsel)
@@ -134,7 +137,7 @@ while n <= 12
   while k <= 3
     let tap = 4*sgi + k
     meas tran yv FIND v(y$&k) AT=$&tck
-    meas tran tv FIND v(t$&tap) AT=$&tsel
+    meas tran tv FIND v(t$&tap) AT=$&tclk
     let e = abs(yv - tv)/lsb
     if e > wn
       let wn = e
