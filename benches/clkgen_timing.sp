@@ -1,8 +1,9 @@
 escflash_clkgen timing, edges and power, loaded as in the converter
 * CLK from a 0..VDD source through rs_clk (50 ps edges, period 1/fclk, starting high: track first).
 * Loads: escflash_th on TRK/TRKB (VIN at mid-range); three escflash_mux4 with their precharge gates on TRK/TRKB
-* (selects off, Y with 40 fF); CKBC and CKBF 75 fF each (three comparator CKB pins at <= 25 fF); FRZ, SEL and CKR
-* into the real escflash_decode (C1..C3, TEST, SEG at VSS; its selects with 10 fF each); CKR also into escflash_enc.
+* (Y with 40 fF); CKBC and CKBF 75 fF each (three comparator CKB pins at <= 25 fF); FRZ, SEL and CKR into the real
+* escflash_decode (C1..C3, TEST, SEG at VSS: segment 0); the decode's selects drive the three muxes' select gates as
+* in escflash_core (taps and VIN at the same 0.25 V); CKR also into escflash_enc.
 * The clock generator has its own supply VDDC; the loads are on VDDL.
 * Measured over periods 2..4 (period 0-1 is start-up), the mean over the three periods, in ps:
 *   after the CLK pin's fall (mid-supply to mid-supply): trk_fall_ps trkb_rise_ps ckbc_fall_ps ckbc_rise_ps
@@ -11,6 +12,9 @@ escflash_clkgen timing, edges and power, loaded as in the converter
 *   derived: ckbc_after_trk_ps (CKBC fall - TRK fall), window_ps (CKBC low), frz_skew_ps (FRZ against CKBC,
 *     worst edge), sel_after_frz_ps, ckbf_after_sel_ps, bbm_ps (TRK rise - SEL fall), trkb_skew_s_ps (TRKB's
 *     rise - TRK's fall, the sampling edge) and trkb_skew_t_ps (TRKB's fall - TRK's rise, the track start)
+*   bbm_sel_n_ps, bbm_sel_p_ps: break before make at the track start, the worst of the three periods: TRK's rise
+*     past 10 % of VDD after the decode's select S0 is down to 10 % (NMOS gates: mux precharge against select), and
+*     TRKB's fall past 90 % after S0B is up to 90 % (PMOS gates); both must stay positive (VIN never meets a tap)
 *   edge_max_ps: the worst 10-90 % edge time of TRK TRKB CKBC FRZ SEL CKBF CKR, both edges, all three periods
 *   clk_mw: mean power from VDDC over the three periods (the whole clock tree, its loads' gate charge included)
 .include ../netlist/escflash_clkgen.spice
@@ -30,23 +34,15 @@ XDUT clk trk trkb ckbc frz sel ckbf ckr vddc vss escflash_clkgen
 VIN vin 0 0.25
 VA vtap 0 0.25
 XTH vin vh trk trkb vddl vss escflash_th
-XM1 vtap vtap vtap vtap vss vss vss vss vddl vddl vddl vddl vin trk trkb y1 vddl vss escflash_mux4
-XM2 vtap vtap vtap vtap vss vss vss vss vddl vddl vddl vddl vin trk trkb y2 vddl vss escflash_mux4
-XM3 vtap vtap vtap vtap vss vss vss vss vddl vddl vddl vddl vin trk trkb y3 vddl vss escflash_mux4
+XM1 vtap vtap vtap vtap ds0 ds1 ds2 ds3 ds0b ds1b ds2b ds3b vin trk trkb y1 vddl vss escflash_mux4
+XM2 vtap vtap vtap vtap ds0 ds1 ds2 ds3 ds0b ds1b ds2b ds3b vin trk trkb y2 vddl vss escflash_mux4
+XM3 vtap vtap vtap vtap ds0 ds1 ds2 ds3 ds0b ds1b ds2b ds3b vin trk trkb y3 vddl vss escflash_mux4
 CY1 y1 0 40f
 CY2 y2 0 40f
 CY3 y3 0 40f
 CCKBC ckbc 0 75f
 CCKBF ckbf 0 75f
 XDEC vss vss vss vss vss vss ckr frz sel dq1 dq0 ds0 ds1 ds2 ds3 ds0b ds1b ds2b ds3b vddl vss escflash_decode
-CDS0 ds0 0 10f
-CDS1 ds1 0 10f
-CDS2 ds2 0 10f
-CDS3 ds3 0 10f
-CDS0B ds0b 0 10f
-CDS1B ds1b 0 10f
-CDS2B ds2b 0 10f
-CDS3B ds3b 0 10f
 CDQ1 dq1 0 5f
 CDQ0 dq0 0 5f
 XENC vss vss vss vss vss ckr d3 d2 d1 d0 vddl vss escflash_enc
@@ -57,7 +53,7 @@ CD0 d0 0 10f
 * start-up state with CLK high (track): helps the operating point at the slow corner
 .ic v(xdec.xl1)={vdd} v(xdec.xl2)={vdd} v(xdec.xl3)={vdd} v(xdec.tqb_st)=0 v(xdec.s1qb_st)=0 v(xdec.s0qb_st)=0
 .nodeset v(trk)={vdd} v(trkb)=0 v(ckbc)={vdd} v(frz)={vdd} v(sel)=0 v(ckbf)={vdd} v(ckr)={vdd}
-.save v(clk) v(trk) v(trkb) v(ckbc) v(frz) v(sel) v(ckbf) v(ckr) i(vddc)
+.save v(clk) v(trk) v(trkb) v(ckbc) v(frz) v(sel) v(ckbf) v(ckr) v(ds0) v(ds0b) i(vddc)
 .tran 1p {6*tp} 0 5p
 .csparam vddv = {vdd}
 .csparam tper = {1/fclk}
@@ -83,6 +79,8 @@ let s_ckbf_rise = 0
 let s_ckr_rise = 0
 let w_frz_skew = 0
 let edge_max = 0
+let w_bbm_n = 1
+let w_bbm_p = 1
 let p = 2
 while p <= 4
   let tdf = p*tper + tper/2 - 0.2n
@@ -101,6 +99,12 @@ while p <= 4
   meas tran e3 trig v(clk) val=$&h rise=1 td=$&tdr targ v(trkb) val=$&h fall=1 td=$&tdr
   meas tran e4 trig v(clk) val=$&h rise=1 td=$&tdr targ v(ckbf) val=$&h rise=1 td=$&tdr
   meas tran e5 trig v(clk) val=$&h rise=1 td=$&tdr targ v(ckr) val=$&h rise=1 td=$&tdr
+  meas tran b1 trig v(clk) val=$&h rise=1 td=$&tdr targ v(ds0) val=$&v10 fall=1 td=$&tdr
+  meas tran b2 trig v(clk) val=$&h rise=1 td=$&tdr targ v(trk) val=$&v10 rise=1 td=$&tdr
+  meas tran b3 trig v(clk) val=$&h rise=1 td=$&tdr targ v(ds0b) val=$&v90 rise=1 td=$&tdr
+  meas tran b4 trig v(clk) val=$&h rise=1 td=$&tdr targ v(trkb) val=$&v90 fall=1 td=$&tdr
+  let w_bbm_n = min(w_bbm_n, b2 - b1)
+  let w_bbm_p = min(w_bbm_p, b4 - b3)
   let s_trk_fall = s_trk_fall + d1
   let s_trkb_rise = s_trkb_rise + d2
   let s_ckbc_fall = s_ckbc_fall + d3
@@ -149,6 +153,8 @@ let bbm_ps = trk_rise_ps - sel_fall_ps
 let trkb_skew_s_ps = trkb_rise_ps - trk_fall_ps
 let trkb_skew_t_ps = trkb_fall_ps - trk_rise_ps
 let edge_max_ps = 1e12*edge_max
+let bbm_sel_n_ps = 1e12*w_bbm_n
+let bbm_sel_p_ps = 1e12*w_bbm_p
 let t2 = 2*tper
 let t5 = 5*tper
 meas tran iavg avg i(vddc) from=$&t2 to=$&t5
@@ -175,6 +181,8 @@ echo "ckbf_after_sel_ps = $&ckbf_after_sel_ps"
 echo "bbm_ps = $&bbm_ps"
 echo "trkb_skew_s_ps = $&trkb_skew_s_ps"
 echo "trkb_skew_t_ps = $&trkb_skew_t_ps"
+echo "bbm_sel_n_ps = $&bbm_sel_n_ps"
+echo "bbm_sel_p_ps = $&bbm_sel_p_ps"
 echo "edge_max_ps = $&edge_max_ps"
 echo "clk_mw = $&clk_mw"
 .endc

@@ -15,30 +15,30 @@ C {devices/opin.sym} -600 280 0 0 {name=p8 lab=CKR}
 C {devices/iopin.sym} -600 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -600 360 0 0 {name=p10 lab=VSS}
 T {escflash_clkgen: the converter's clock phases from the CLK pin (CLK high = track). Kit standard cells, a transistor NAND and two RC delays.} -600 -200 0 0 0.2 0.2 {}
-T {TRK = CLK and SELDB, two gates from the pin: falls at CLK's fall; rises only after SEL has fallen and SELDB, three gates later, follows (break before make).} -600 -230 0 0 0.2 0.2 {}
+T {TRK = CLK and SELDB, two gates from the pin: falls at CLK's fall; rises only after SEL has fallen, the decode's selects are off and SELDB, three gates later, follows (break before make: bbm_sel_n_ps in clkgen_timing).} -600 -230 0 0 0.2 0.2 {}
 T {TRKB: two fast inverters from TRKN against TRK's one heavily loaded one, skewed to speed the sampling edge, so that TRKB rises close to TRK's fall.} -600 -260 0 0 0.2 0.2 {}
 T {CKBC = FRZ = not (CLKB2 and XB): low from CLK's fall (six gates: 117 ps after TRK at tt, 184 at slow, 80 at fast, after the T/H's sampling-edge transient) until the delay R1-MC1 has passed and XB falls (window 558 ps at slow, 398 at tt, 312 at fast; clkgen_timing, h_conv run).} -600 -290 0 0 0.2 0.2 {}
 T {SEL = not (CLK or XB): rises after FRZ (three gates from XB each, SEL's load heavier: 84 ps at tt, 144 at slow, 53 at fast), falls at CLK's rise. CKBF = not (CLKB and YR): falls after SEL by the delay R2-MC2 (the mux settling), rises at CLK's rise.} -600 -320 0 0 0.2 0.2 {}
 T {Each delay is an rppd into a PMOS gate capacitance, falling through a receiver with a strong NMOS (alone: +25 % at slow, -10 % at fast,} -600 -350 0 0 0.2 0.2 {}
 T {against +44 % and -20 % for cap_cmim into inv_1). In the block the window moves +43 % / -24 % from tt: the gates around the delay dominate (clkgen_timing, h_timing run).} -600 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=TRKN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=NS1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {TRKN = not (CLK and SELDB), a NAND of transistors: the kit's nand2_2 is too weak for two inv_16, ~110 fF; CLK nearest the output} -80 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {TRKN = not (CLK and SELDB), a NAND of transistors (32u: three inv_16 on TRK, about 110 fF of their inputs); CLK nearest the output} -80 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=NS1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=SELDB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
 T {SELDB: static at CLK's edges; its rise starts TRK's rise} 520 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=TRKN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDD}
-T {W 24u: TRKN's rise is TRK's fall, the sampling edge} 1120 70 0 0 0.15 0.15 {}
+T {W 32u: TRKN's rise is TRK's fall, the sampling edge} 1120 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=TRKN}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=SELDB}
@@ -48,35 +48,39 @@ T {W 1u: SELDB falls only while CLK is low, when MP1 already holds TRKN high} 17
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 2400 0 0 0 {name=XT VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l17 lab=TRKN}
 C {devices/lab_pin.sym} 2440 0 0 1 {name=l18 lab=TRK}
-T {inv_16, with XT2 in parallel: T/H NMOS 36u, its dummies' inverter and three precharge gates, ~150 fF, edge <= 60 ps at slow} 2320 70 0 0 0.15 0.15 {}
+T {inv_16, with XT2 and XT3 in parallel: TRK pulls the bootstrapped T/H gate down itself (escflash_th MGC: about 100 fC at the sampling edge), its bootstrap gates, three precharge gates; TRK's edges 36 / 42 ps at slow_hot (clkgen_timing, h_T run)} 2320 70 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 400 0 0 {name=XT2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l19 lab=TRKN}
 C {devices/lab_pin.sym} 40 400 0 1 {name=l20 lab=TRK}
-T {inv_16: second half of TRK's driver} -80 470 0 0 0.15 0.15 {}
+T {inv_16: second third of TRK's driver} -80 470 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 600 0 0 {name=XT3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l19b lab=TRKN}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l20b lab=TRK}
+T {inv_16: last third of TRK's driver (two gave TRK edges of 61-66 ps at slow_hot)} -80 670 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MTB1N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l21 lab=TB1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 lab=TRKN}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l24 lab=VSS}
 T {TRKB path, one stage more than TRK's: skewed for the sampling edge; strong NMOS, TB1 falls early as TRKN rises} 520 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MTB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MTB1P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l25 lab=TB1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l26 lab=TRKN}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l28 lab=VDD}
-T {weak PMOS: TB1's rise (track start) is not the sampling edge} 1120 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MTB2P l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 8u: TB1's rise (track start) drives MTB2P 24u; 4u gave TRKB's fall 67 ps at slow_hot} 1120 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MTB2P l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l29 lab=TRKB}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l30 lab=TB1}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l32 lab=VDD}
-T {TRKB's driver: strong PMOS, TRKB rises with TRK's fall; T/H PMOS 8u, dummy inverter, three precharge PMOS, ~30 fF} 1720 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MTB2N l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {TRKB's driver: strong PMOS 24u, TRKB rises with TRK's fall; the T/H's C_C (about 35 fF) must land on VH before the hold read (16u: DR1 kick 0.048 -> 0.043 LSB at tt), three precharge PMOS} 1720 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MTB2N l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 370 0 1 {name=l33 lab=TRKB}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l34 lab=TB1}
 C {devices/lab_pin.sym} 2420 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l36 lab=VSS}
-T {NMOS 6u: TRKB's fall within 60 ps at slow} 2320 470 0 0 0.15 0.15 {}
+T {NMOS 10u: TRKB's fall within 60 ps at slow_hot with the T/H's C_C on TRKB (6u: 61.5 ps)} 2320 470 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 800 0 0 {name=XIN VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 800 0 0 {name=l37 lab=CLK}
 C {devices/lab_pin.sym} 40 800 0 1 {name=l38 lab=CLKB}
@@ -171,15 +175,15 @@ T {inv_16: the decode's SEL input (four select NANDs, about 50 fF; inv_8 gave 95
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 2000 0 0 {name=XSD1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 2360 2000 0 0 {name=l90 lab=SEL}
 C {devices/lab_pin.sym} 2440 2000 0 1 {name=l91 lab=SELD1}
-T {inv_1: SELDB lags SEL's fall by the decode's turn-off} 2320 2070 0 0 0.15 0.15 {}
+T {inv_1: SELDB lags SEL's fall by the decode's turn-off: TRK leaves 10 % 30 / 60 / 52 / 20 ps after select S0 reaches 10 % at tt / slow / slow_hot / fast (clkgen_timing bbm_sel_n_ps, muxes on the selects, h_th3 run)} 2320 2070 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=XSD2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 2400 0 0 {name=l92 lab=SELD1}
 C {devices/lab_pin.sym} 40 2400 0 1 {name=l93 lab=SELD2}
 T {inv_1} -80 2470 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 2400 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 2400 0 0 {name=XSD3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 560 2400 0 0 {name=l94 lab=SELD2}
 C {devices/lab_pin.sym} 640 2400 0 1 {name=l95 lab=SELDB}
-T {inv_2: drives MN2 and MP2, ~15 fF} 520 2470 0 0 0.15 0.15 {}
+T {inv_4 (was inv_2): drives MN2 and MP2, ~40 fF; TRK rises 430 ps after CLK at slow (477 with inv_2 and two inv_16)} 520 2470 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=R2 w=0.5u l=26u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 2370 0 0 {name=l96 lab=SELQ}
 C {devices/lab_pin.sym} 1200 2430 0 0 {name=l97 lab=Y1}
