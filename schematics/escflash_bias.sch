@@ -12,8 +12,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {diode, half the tail} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB w=0.5u l=53u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {diode 16u: one tenth of each 160u tail} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB w=0.5u l=58u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=VSS}
-T {sets the reference current} 440 40 0 0 0.2 0.2 {}
+T {sets the reference current: 58u (53u before) trims the six tails by about 8 % so that the macro stays under 2.5 mW with the bootstrapped T/H (power at tt 2.45 mW)} 440 40 0 0 0.2 0.2 {}
