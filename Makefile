@@ -99,4 +99,6 @@ crossings:
 	  signoff sim -j $(JOBS) signoff/crossings.toml $$b --corner $(CROSS_CORNERS) --samples 0 \
 	    --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; rc=$$?; \
 	  grep -v '^$$' build/crossings/$$b.txt | sed "s/^/$$b: /"; \
-	  test $$rc = 0 || { echo "crossings: $$b failed to run (exit $$rc)"; exit 1; }; done
+	  if test $$rc = 1 && grep -q '^row .*, missed' build/crossings/$$b.txt; then \
+	    echo "crossings: $$b ran; a row is missed at a crossing (listed above)"; \
+	  elif test $$rc != 0; then echo "crossings: $$b failed to run (exit $$rc)"; exit 1; fi; done

@@ -3,7 +3,7 @@ Design review: findings and the runs that show them
 
 One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
 (DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
-R6) and of the findings met while closing the corners (F1 to F5), in the project's own words. A figure names
+R6) and of the findings met while closing the corners (F1 to F7), in the project's own words. A figure names
 its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23 (its
 table is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
 private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
@@ -28,8 +28,12 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        CKBF's fall.
      - ``step`` at tt: VH at CKBF's fall minus VH held at sampling, over all 12 segment changes
        (row dr1_vh_kick).
-     - 0.074 LSB at tt against 0.05 (CI): unmet, listed. The coarse pairs' source node recovers over about
-       1 ns after reset.
+     - 0.047 LSB at tt (``step``, tt, 2026-12-23): met. The cause of the earlier 0.074 was the fine pairs, not
+       the coarse ones: after SEL each mux output moves from VIN's value to its tap, each fine pair in reset
+       follows (VH + Y)/2 at its common source, and the VH-side gate capacitance carries it onto VH (the kick's
+       sign followed the sum of tap - VH over the three fine taps). Fix: C_H 30 x 30 um (23 x 23), which the
+       bootstrapped switch (DR6) settles in time. At slow and slow_hot VH still moves 0.10 LSB (printed in
+       ``step``; the row is at tt).
    * - DR2
      - The same kick on references of unequal impedance gives tap-dependent offsets.
      - medium
@@ -57,13 +61,21 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Ladder at 1.62 kohm (DR14); mux NMOS 6u, dummies 0.5u; CKBF's fall after SEL by the RC delay R2 (26u).
      - ``mux_settle`` at every corner with the real decode and clock generator (row dr5_mux_settle, one-segment
        moves; dr5_mux_far printed), all three muxes switching.
-     - 0.144 LSB worst, at slow (CI): unmet, listed (see R2).
+     - 0.070 / 0.055 / 0.060 / 0.087 LSB at tt / slow / slow_hot / fast (``mux_settle``, 2026-12-23): met, once
+       the bench read each tap's static value before the first select edge (F7); it had read 0.133 to 0.144.
    * - DR6
      - The T/H switch's dead zone at the top of the range at slow.
      - high
-     - NMOS 36 um sized at ss, -40 C, 1.08 V, 0.45 V, body effect included.
-     - ``th_settle`` at slow (row dr6_th_settle), now clocked by the clock generator and loaded (R3).
-     - 0.048 LSB unloaded (earlier CI); 0.31 LSB loaded and clocked at slow (CI): unmet, listed (F2).
+     - The architecture's fallback: the NMOS gate boosted (C_B 23 x 23 um charged to VDD in hold and put between
+       VIN and the gate while tracking; NMOS 36u, the PMOS dropped), its gate pulled down by TRK itself so the
+       switch is off by TRK's 10 % point. Terminal pairs (scratch deck of th_settle with every node saved, fast):
+       gate-source, gate-drain and drain-source within VDD plus the 0.15 V edge overshoot that the plain
+       inverters show too; the switch's gate-bulk and the cascode's drain-bulk reach VDD + VIN (1.67 V at fast)
+       while the switch's channel is on (the oxide sees its Vgs) or across a reverse junction. This reading of
+       "no terminal pair above VDD" (gate, drain and source pairs) is the project's; gate-bulk is not held to it.
+     - ``th_settle`` at every corner (row dr6_th_settle), clocked by the clock generator and loaded (R3).
+     - 0.033 / 0.037 LSB at slow / slow_hot, 0.001 at tt (``th_settle``, 2026-12-23): met; pedestal variation
+       0.018 LSB at slow, 0.045 at fast; droop 0.007 LSB at slow_hot (budget 0.02). Crossings: 0.026 at x_ss_cold.
    * - DR7
      - PMOS input pair starved at the top of the range at slow.
      - high
@@ -135,14 +147,16 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Selects off from CLK's rise to SEL; each Y precharged from VIN while TRK is high.
      - ``step`` (row dr1_vh_kick, which covers all 12 segment changes).
-     - Built; the kick row is unmet at 0.08 LSB (see DR1).
+     - Built; the kick row is met at tt (see DR1).
    * - Case 3
      - The rows for the extracted core run on the hand-written core netlist.
      - high
      - Once drawn, escflash_core and escflash_comp are listed with their layout keys so that every converter
        deck simulates the extraction.
      - The core is drawn and checked (``signoff run signoff/escflash_core.toml``: DRC, LVS, core_decisions);
-       the converter's rows still run on the schematics (F4; pending: extracted_core).
+       the converter on the third layout's extraction gives 11 code errors at tt in ``step`` (private copy of
+       the configuration with the two cells' extractions, 2026-12-23), so its rows still run on the schematics
+       (F4; pending: extracted_core).
      - open
    * - Case 4
      - Mux settling budget ignores three muxes loading the ladder together.
@@ -166,8 +180,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Row dr5_mux_settle now gates the one-segment moves at each corner's own CKBF fall, with the real decode
        and clock generator; the 16-LSB move is printed (dr5_mux_far, stretch). Mux NMOS 6u, dummies 0.5u.
      - ``mux_settle`` at every corner.
-     - One-segment 0.134 / 0.144 / 0.112 / 0.144 LSB at tt / slow / slow_hot / fast (CI): unmet, listed;
-       far-end 0.23 LSB (CI, printed).
+     - One-segment moves met at every corner (DR5, F7); far-end moves 0.09 to 0.19 LSB (printed).
    * - R3
      - Repair 3: block benches fed from ideal sources and unloaded.
      - medium
@@ -176,7 +189,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        ``offset`` already fed as in the converter. ``comp_coarse`` still uses ideal clocks with the
        architecture's 480 ps window (the clock generator gives 396 ps at tt and 556 ps at slow): open.
      - The benches named.
-     - ``th_settle`` at slow went from 0.048 to 0.29 LSB once loaded and clocked (F2).
+     - ``th_settle`` at slow went from 0.048 to 0.29 LSB once loaded and clocked (F2), then to 0.033 with the
+       bootstrapped switch (DR6).
    * - R4
      - Repair 4: the review table in the file and format that the specification names.
      - low
@@ -210,10 +224,10 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - The T/H loaded and clocked as in the converter misses its settling at slow: TRK rises late after CLK's rise
        (its NAND waits for the select-off signal, break before make), and VH carries the six input pairs.
      - high
-     - Not yet mended (a faster break-before-make path or a wider switch).
-     - ``th_settle`` at slow (row dr6_th_settle).
-     - 0.29 LSB at slow with the 9u/16u clock delays (``th_settle``, slow); 0.31 LSB at slow with the final
-       clock generator (CI): unmet, listed. Pedestal variation 0.18 LSB at tt against the 0.1 budget.
+     - The bootstrapped switch (DR6) and a stronger TRK driver (a 32u NAND into three inv_16).
+     - ``th_settle`` at every corner (row dr6_th_settle).
+     - 0.31 LSB at slow before (CI of 2026-12-23, 00:38); 0.033 LSB at slow after (``th_settle``): met.
+       Pedestal variation 0.018 LSB at slow and 0.017 at tt (0.18 before).
    * - F3
      - A systematic offset of about -8.4 mV in every comparator fed as a fine one: INN behind the mux and ladder
        moves more than the held INP at the start of evaluation (a differential kick), 0.34 LSB against the
@@ -227,16 +241,36 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        852 ps against 392 ps (every node carries 14 to 20 fF of wiring), and on the first layout its rising
        1 mV decisions were lost at slow.
      - high
-     - Second layout pass (shorter tracks, empty neighbour tracks, trimmed pairs): core_decisions met at every
-       corner; the coarse speed not. The converter's rows stay on the schematics until a compact comparator
-       layout exists (pending: extracted_core).
-     - ``signoff run signoff/escflash_core.toml``; ``comp_coarse`` and ``comp_speed`` on the extraction.
-     - core_decisions 0 at all four corners, DRC and LVS clean (its own run, SIGNOFF PASS).
+     - Third layout (shared guard rings, mirror-symmetric rows, 19.9 x 70.1 um): latch nodes 16 -> 8 fF; a
+       2.5 mV coarse decision at slow 504 to 551 ps (second layout 618 to 761, schematic 392). Not enough: the
+       converter's step on the extraction has 11 code errors at tt (coarse outputs 90 to 150 ps before FRZ's
+       rise, late freeze and selects). The latch nodes cost about 12 ps a fF at slow (design notes). The
+       converter's rows stay on the schematics (pending: extracted_core).
+     - ``signoff run signoff/escflash_core.toml``; ``comp_coarse``, ``comp_speed`` and ``step`` on the extraction.
+     - core_decisions 0 at all four corners, DRC and LVS clean (SIGNOFF PASS, 2026-12-23); converter on the
+       extraction: open.
    * - F5
      - Power: the fourth cut's tails (243 uA each at tt) bring the macro to 2.47 mW on schematics against 2.5,
        and to 2.83 mW with the first layout's wiring.
      - medium
      - Kept 160u: a 120u tail gave 2.08 mW but a code error at tt in the step (fine decisions' margin, F3).
+       The bootstrapped T/H's TRK driver brought the macro to 2.56 mW at tt; the bias resistor 53u -> 58u lowers
+       the six tails by about 8 % (2.45 mW; 1 mV decision at slow 592 -> 597 ps, ``comp_speed``).
      - ``power`` at tt (row power).
-     - 2.49 mW at tt on the schematics (CI): met, with 0.5 % margin; the extracted core's power is not judged
-       yet.
+     - 2.45 mW at tt on the schematics (``power``, tt, 2026-12-23): met; the extracted core's power is not
+       judged yet.
+   * - F6
+     - Two selects above VDD/2 together at slow and slow_hot on the decode's bench (its ``overlap`` figure is 1),
+       with the earlier decode as with the present one: the break-before-make that the architecture asks of the
+       decode is not kept at the slow corners.
+     - medium
+     - None yet; printed by ``decode_check``, no row.
+     - ``decode_check`` at slow (printed figure overlap).
+     - 1 at slow and slow_hot, 0 at tt and fast (2026-12-23): open.
+   * - F7
+     - The mux bench read each tap's reference value at SEL's mid-rise, inside the decode's first select edge
+       (the taps are pulled 1 to 5 mV there and return to their static value): DR5 read 0.13 to 0.14 LSB.
+     - medium
+     - The bench reads the tap at CLK's fall, with the selects off for half a period and before any select edge.
+     - ``mux_settle`` (row dr5_mux_settle).
+     - 0.070 LSB at tt and 0.055 at slow against the static tap (design notes): met.

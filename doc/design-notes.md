@@ -221,6 +221,60 @@ SIGNOFF PASS). Failures met, first pass then second:
   schematics); a 120u tail gave 2.08 mW on schematics but a code error at tt in the step. Kept 160u; the power of
   the extracted core stays to be judged once it is simulated in the converter.
 
+**Third layout, decode and encoder, mux bench** (runs of 2026-12-23: `signoff sim CONFIG BENCH --corner C`, CONFIG
+signoff/escflash.toml or a private copy naming trial netlists or extractions; extractions by `make extract`).
+- *The extracted comparator, third layout* (layout/escflash.tcl: devices of one type and body share one guard ring
+  drawn by the script, each row mirror-symmetric about the cell's axis with mirrored tracks and spines, the cross
+  pair as mirror images side by side; 37.1 x 77.5 -> 19.9 x 70.1 um). Wiring per node (merged extraction): LA/LB
+  16.5/16.0 -> 8.1/8.0 fF, SA/SB 17.3/17.2 -> 9.4/9.4, R/S 13.2/13.8 -> 7.6/7.5, Q/QB about 12.5 -> 7.4, CS 49.7 ->
+  30.7 (about 20 fF of it the tail's own strips). `comp_coarse` on the extraction: 504 to 551 ps at slow (6 of 6
+  late in the 480 ps window; the second layout 618 to 761), 384 ps at tt, 527 to 572 ps at slow_hot (6 late), 280
+  ps at fast; `comp_speed` at slow 803 / 542 / 605 ps (top / mid / bottom; schematic 592 / 391 / 411); offset at tt
+  without mismatch -7.8 to -8.2 mV (schematic -8.3); `core_taps` 0 at every corner; `signoff run
+  signoff/escflash_core.toml`: SIGNOFF PASS. Failures met: contact cuts of neighbouring generator rings overlapped
+  (Cnt.b, pSD; fix: ringless devices in one drawn ring); pairs' tracks crossing the axis on neighbouring levels
+  saw different neighbours (LA-CKB 1.28 against LB-CKB 0.42 fF; fix: the levels beside them kept free); CKB's
+  spine beside INP and INN (4.2 fF each; fix: clock spines placed first with three free slots either side); a trim
+  past the cell's edge shorted LB to the next comparator in the core (fix: trims towards the axis); CKB on one side
+  of the LA/LB crossing moved the offset by about 16 mV and no single trim suited tt and slow (fix: a clock track
+  on each side, about 30 ps slower at slow).
+- *Which wiring costs the time* (`comp_coarse` at slow on the schematic comparator with the second layout's wiring
+  added to ground per group of nodes, private configs): none 392 ps; LA/LB 16 fF 595 ps (5 late); SA/SB 17 fF 493
+  (2 late); the SR latch and output nodes 481 (1 late); CS, D1, D2 404; CKI and F 400; all together every
+  decision late. The latch nodes cost about 12 ps a fF, the detector nodes about 6.
+- *The converter on the third layout's extraction* (private copy of signoff/escflash.toml with the two [[cell]]
+  entries, T/H and clock generator of that hour): `step` 9 code errors at tt and 13 at slow (the second layout: 17
+  and 16). At tt the coarse outputs cross mid-supply 443 to 501 ps after CLK's fall (schematic 353 to 393), 90 to 150
+  ps before FRZ's rise; the freeze latches then resolve late, the decode's selects rise 350 to 450 ps after SEL
+  and a wrong one comes on first for up to 100 ps (0 -> code 3 for an input of 5.5 LSB), and the mux outputs are
+  0.4 to 0.9 LSB off at CKBF's fall. Not mended; the converter's rows stay on the schematics (pending:
+  extracted_core).
+- *Decode and encoder, fewer devices* (for CI time, DR11): escflash_decode 188 -> 134 transistors (test mode through
+  the freeze latches' inputs, SEG0, SEG1, SEG1 whose ones count is SEG; transmission-gate test writers; weak
+  keepers in the TEST/SEG latches; Q1 and Q0 from the select terms' rail), escflash_enc 102 -> 82 (mirror carry
+  and sum gates, four static 12-device flip-flops with a local clock chain); the converter has about 576
+  transistors (650 before). `decode_check`: 0 / 8 / 7 / 0 errors at tt / slow / slow_hot / fast (17 at slow and
+  slow_hot before), all check 1 (Q later than 100 ps after FRZ's rise, after a falling coarse bit: five gates from C
+  to Q0); `enc_check` 0 at every corner; `step` 0 code errors at every corner. Failures met: count and selects hung
+  on the latch nodes (about 20 fF each: writes of 250 ps at slow); a test-mode transmission gate in C's path (+60
+  ps); a select tree with a shared SEL foot (its inner nodes stay charged: over 300 ps at slow); writers clocked by
+  FRZ directly (a C 40 ps before FRZ half-taken at fast); the write enable's NOR pull-ups of 2.4u opened the
+  writers about 250 ps after FRZ's fall at slow (a fault of the earlier decode; fix: 6u, errors at slow 15 -> 8);
+  encoder latches switched at CKR's own edge (16 setup errors at slow; fix: three gates of local clock, 0).
+  The bench's sel_settle_ps times only conversions that pass every check, so it rose (174 -> 229 ps at slow) as
+  more conversions passed; over all 38 conversions at slow the worst SEL-to-select time fell from 414 to 317 ps
+  (the decode designer's copy of the deck). Its overlap figure (two selects above VDD/2 together) is 1 at slow
+  and slow_hot, with the earlier decode too: printed, no row (design review table, F6).
+- *The mux bench read its reference inside a select edge* (DR5). `mux_settle` compared each Y at CKBF's fall with
+  its tap read at SEL's mid-rise; the decode's S_kB edges start before that and pull the taps by 1 to 5 mV there,
+  which return to their static value within about 1 ns (tap 6 at tt: +1.50 mV from its ideal value before SEL,
+  +2.2 to +5 mV at SEL's rise, +1.50 mV again once settled). Against the tap at CLK's fall (the selects off for
+  half a period, no select edge yet) the one-segment moves are 0.070 / 0.055 / 0.060 / 0.087 LSB at tt / slow /
+  slow_hot / fast (0.133 / 0.144 / 0.112 / 0.144 against the old reference); the far-end moves 0.16 / 0.09 / 0.14 /
+  0.19 (printed). Fix: the bench reads the tap at CLK's fall.
+- *Tried for simulation time, no gain*: gear maxord 3 and 4, and bypass=1, in the step deck (eight conversions
+  at tt: the same 1375 time points, 25 to 27 s each).
+
 ## Crossings (`make crossings`, outside CI)
 
 Run on 2026-12-22 (part 1, clock generator with its 14u/26u delays before the last change) and 2026-12-23
