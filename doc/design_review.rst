@@ -4,8 +4,8 @@ Design review: findings and the runs that show them
 One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
 (DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
 R6) and of the findings met while closing the corners (F1 to F7), in the project's own words. A figure names
-its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23 (its
-table is in the README); a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
+its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23, 06:25
+to 07:50 UTC (its table is in the README), "earlier CI" the clean-clone run of 00:38 the same day; a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
 private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
 is checked by ``signoff run signoff/escflash_core.toml`` but not yet simulated in the converter (F4).
 
@@ -47,14 +47,14 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Continuous tail: the reset state is a DC state.
      - ``offset``: trip point after a conversion at 0.05 V against one at 0.45 V (row dr3_memory).
-     - 0.034 LSB worst over the three vcm at tt (CI): met.
+     - 0.031 LSB worst over the three vcm at tt (CI): met.
    * - DR4
      - A coarse decision finishing during the fine decision changes the segment under it.
      - high
      - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
      - ``decode_check`` (row decode_errors); ``dr4_freeze``: the converter with its input bisected onto each
        coarse trip point at slow (row dr4_freeze, see F1).
-     - 3 / 0 / 4 wrong of 56 at taps 4 / 8 / 12 at slow (CI): unmet, listed.
+     - 1 / 1 / 6 wrong of 56 at taps 4 / 8 / 12 at slow (CI; 3 / 0 / 4 in the earlier CI): unmet, listed.
    * - DR5
      - Mux settling misses its window.
      - high
@@ -81,7 +81,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - Tail drop budget; fourth cut of the comparator (R1).
      - ``comp_speed`` at slow, inputs fed as in the converter (row dr7_comp_speed).
-     - 592 ps against 400 (fourth cut, ``comp_speed`` slow): unmet after four recorded attempts, listed.
+     - 597 ps against 400 (fourth cut with the tails 8 % lower, CI): unmet after four recorded attempts, listed.
    * - DR8
      - TEST or SEG changing inside a conversion mixes old and new.
      - high
@@ -99,17 +99,18 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - In-converter sigma ceiling 3.0 mV.
      - offset_sigma beside the dnl and inl rows in the README table.
-     - Offset sigma 6.97 / 3.17 / 2.55 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.0 LSB (1 of 30 over), INL
-       0.95 LSB (6 of 30 over) (CI): unmet.
+     - Offset sigma 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.19 LSB (2 of 30 over), INL
+       1.16 LSB (6 of 30 over) (CI): unmet.
    * - DR11
      - Simulation time never measured.
      - medium
      - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
        encoder flip-flops of 16 devices.
      - Times in the design notes; CI's wall time printed by ``.ci/run``.
-     - A 256-conversion ramp about 13 minutes on one core at tt; CI 4722 s on 8 cores (over the 75-minute
-       ceiling and the 30-minute aim: unmet). Trapezoidal integration (30 % faster) failed at fast; the
-       extraction's fingers are joined for simulation (layout/merge_fingers.py).
+     - CI 5064 s on 8 cores (earlier CI 4722 s), over the 75-minute ceiling and the 30-minute aim: unmet. A
+       ramp about 15 minutes of one core; the decode and encoder lost 74 transistors but the bootstrapped T/H
+       added 6 % time points. Trapezoidal integration (30 % faster) failed at fast; the extraction's fingers are
+       joined for simulation (layout/merge_fingers.py).
    * - DR12
      - An unfinished coarse decision keeps the previous conversion's bit.
      - high
@@ -132,9 +133,9 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - DR15
      - Input pair in triode at the bottom of the range.
      - medium
-     - Pair 10u/0.4u (more |Vgs|) against isolation 6u in wells tied to their sources.
+     - Pair 10u/0.4u (more ``|Vgs|``) against isolation 6u in wells tied to their sources.
      - ``comp_speed``: V(CS) - V(D1) at 0.05 V (row dr15_headroom).
-     - 194 mV at tt, 135 mV at slow (``comp_speed``): met. The pair still leaves saturation while it evaluates
+     - 188 mV at tt, 131 mV at slow (CI): met. The pair still leaves saturation while it evaluates
        at the bottom of the range (offset sigma at 0.075 V, design notes).
    * - Case 1
      - Freezing the count, not C1..C3, can select a segment far from the input.
@@ -171,9 +172,9 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        pair 10u/0.4u, resets 1.2u/0.26u and a one-gate output from the detector (fourth). The kick rule kept:
        tails always on.
      - ``comp_speed`` at slow, INN through 1.5 kohm and 40 fF, INP on its share of C_H (row dr7_comp_speed).
-     - 1005 / 685 / 592 ps at slow for the first, third and fourth cuts (``comp_speed``, slow); 350 ps at tt.
+     - 1005 / 685 / 592 ps at slow for the first, third and fourth cuts (``comp_speed``, slow); 350 ps at tt; 597 ps at slow with the tails 8 % lower (CI).
        Unmet after four recorded attempts (doc/design-notes.md): the stack at 1.08 V, -40 C puts the tail in
-       triode at 0.45 V while DR15 and the offset at the bottom of the range ask for more pair |Vgs|.
+       triode at 0.45 V while DR15 and the offset at the bottom of the range ask for more pair ``|Vgs|``.
    * - R2
      - Repair 2: the converter's real mux move is one segment; the row gated the far-end move.
      - high
@@ -218,7 +219,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - None yet in the decode; the bench ``dr4_freeze`` (taps 4, 8, 12; after a conversion below, above and at
        the same level; trip point +-1 and +-10 uV) is a row at slow.
      - ``dr4_freeze`` at slow (row dr4_freeze).
-     - 3 of 56 test conversions wrong at tt (``dr4_freeze``, tt, before this issue's block changes); 3 / 0 / 4
+     - 3 of 56 test conversions wrong at tt (``dr4_freeze``, tt, before this issue's block changes); 1 / 1 / 6
        of 56 at taps 4 / 8 / 12 at slow (CI): unmet, listed.
    * - F2
      - The T/H loaded and clocked as in the converter misses its settling at slow: TRK rises late after CLK's rise

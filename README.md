@@ -7,7 +7,8 @@ test mode lets a tester read every comparator threshold. **State: second cut, no
 converter exists at transistor level (schematics of every leaf cell, the two hand-written levels above) and its
 core (six comparators, three muxes) is drawn in Magic, DRC and LVS clean, with its own row met at every corner
 on the extraction. The converter's rows still run on the schematics: the extracted comparator is too slow for
-the coarse window at the slow corner (doc/design_review.rst, F4). The slow corners, the comparator's offset at
+the coarse window (the converter on the extraction gives 11 code errors at tt in the step; doc/design_review.rst,
+F4). The slow corners, the comparator's offset at
 the bottom of the range, the model, the test logic and the datasheet are open (signoff/pending).
 
 ```
@@ -16,52 +17,55 @@ the bottom of the range, the model, the test logic and the datasheet are open (s
  CLK - clkgen - TRK, CKBC, FRZ, SEL, CKBF, CKR          bias - VBP (tails of the six comparators)
 ```
 
-Blocks (schematics/, netlisted into netlist/ by `make netlist`): escflash_th (CMOS switch onto a cap_cmim hold
-capacitor), escflash_ladder (16 rppd segments, 1.62 kohm), escflash_bias, escflash_comp (PMOS input pair with
+Blocks (schematics/, netlisted into netlist/ by `make netlist`): escflash_th (a bootstrapped NMOS switch onto a
+30 x 30 um cap_cmim hold capacitor), escflash_ladder (16 rppd segments, 1.62 kohm), escflash_bias, escflash_comp (PMOS input pair with
 isolation devices, NMOS cross-coupled first stage, a double-tail detector, a NOR SR latch and a one-gate output;
 tail always on), escflash_mux4 (four transmission gates and a precharge gate from VIN), escflash_decode (freeze
-latches on C1..C3 written by clocked inverters, TEST/SEG latches, ones count, one-hot selects gated by SEL),
-escflash_clkgen (kit buffers, transistor NANDs and two rppd delays), escflash_enc (ones count of F1..F3 and four
-flip-flops). netlist/escflash_core.spice and netlist/escflash.spice are hand-written. layout/escflash.tcl draws
+latches on C1..C3 written by clocked inverters, TEST/SEG latches, ones count, one-hot selects gated by SEL; 134
+transistors), escflash_clkgen (kit buffers, transistor NANDs and two rppd delays), escflash_enc (mirror carry and
+sum gates and four static flip-flops; 82 transistors). netlist/escflash_core.spice and netlist/escflash.spice are hand-written. layout/escflash.tcl draws
 escflash_mux4, escflash_comp (common-centroid pairs with dummies) and escflash_core with the kit's Magic device
 generators; signoff/escflash_core.toml checks them. The design notes (doc/design-notes.md) hold each failure met,
 each budget moved and the crossings; the design-review findings and their runs are in doc/design_review.rst.
 
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-23 (verdict SIGNOFF OPEN, CI
-wall time 4722 s). Every converter row is on the **schematics**: the core is drawn and checked on its own
-(`signoff run signoff/escflash_core.toml` in the same CI: DRC and LVS clean, core_decisions 0 wrong decisions at
-all four corners on the **extracted** core, the planted layout fault caught), but the converter does not
-simulate its extraction yet (pending: extracted_core). Worst figure and where it occurs; pending rows are in
-signoff/pending with their reasons.
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-23 06:25 to 07:50 UTC (CI wall
+time 5064 s). That run's verdict was SIGNOFF FAIL for one item only: the pending row codes_ramp, under which
+nothing failed any more (0 code errors at every corner); the row has been removed since, and every other failure
+was on the pending list. Every converter row is on the **schematics**: the core is drawn and checked on its own
+(`signoff run signoff/escflash_core.toml` in the same CI: SIGNOFF PASS, DRC and LVS clean, core_decisions 0 wrong
+decisions at all four corners on the **extracted** core, the planted layout fault caught), but the converter does
+not simulate its extraction yet (pending: extracted_core; on the extraction the step has 11 code errors at tt,
+`signoff sim` of a private copy of the configuration naming the two extractions). Worst figure and where it
+occurs; pending rows are in signoff/pending with their reasons.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | codes_step | 0 | 0 code errors | every corner (schematic) | met |
-| codes_ramp | 0 | 1 code error | slow (0 at tt, slow_hot, fast) (schematic) | pending |
-| offset_sigma | <= 4 mV | 6.97 / 3.17 / 2.55 mV at vcm 0.075 / 0.25 / 0.425 V, mean -10.2 / -9.2 / -9.1 mV | tt, 30 samples (schematic) | pending |
+| codes_ramp | 0 | 0 code errors | every corner (schematic) | met |
+| offset_sigma | <= 4 mV | 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V, mean -10.2 / -9.2 / -9.1 mV | tt, 30 samples (schematic) | pending |
 | missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
-| dnl | <= 0.9 LSB | 1.0 LSB (1 of 30 samples over) | tt, 30 samples (schematic) | pending |
-| inl | <= 0.65 LSB | 0.95 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| inl | <= 0.65 LSB | 1.16 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
 | sndr | >= 23 dB | none | - | pending: model not built |
-| power | <= 2.5 mW | 2.49 mW | tt (schematic) | met |
-| testmode | <= 0.2 LSB | 0 LSB | tt (schematic) | met |
+| power | <= 2.5 mW | 2.45 mW | tt (schematic) | met |
+| testmode | <= 0.2 LSB | 0.0625 LSB | tt (schematic) | met |
 | model_levels | <= 0.15 LSB | none | - | pending: model not built |
 | logic_bench, logic_reset, flow_* | specification | none | - | pending: test logic not built |
 | codes_step_250 (stretch) | 0 | 15 | slow, 250 MS/s | printed |
-| codes_ramp_250 (stretch) | 0 | 4 | slow, 250 MS/s | printed |
+| codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
 | core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
-| dr1_vh_kick (project) | <= 0.05 LSB | 0.074 LSB | tt (schematic) | pending |
-| dr3_memory (project) | <= 0.05 LSB | 0.034 LSB | tt (schematic) | met |
-| dr4_freeze (project) | 0 | 4 of 56 wrong (3 at tap 4, 0 at tap 8) | slow (schematic) | pending |
-| dr5_mux_settle (project) | <= 0.1 LSB | 0.144 LSB (0.134 tt, 0.112 slow_hot, 0.144 fast) | slow (schematic) | pending |
-| dr6_th_settle (project) | <= 0.05 LSB | 0.31 LSB | slow (schematic) | pending |
-| dr7_comp_speed (project) | <= 400 ps | 592 ps (350 ps at tt) | slow (schematic) | pending |
+| dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic) | met |
+| dr3_memory (project) | <= 0.05 LSB | 0.031 LSB | tt (schematic) | met |
+| dr4_freeze (project) | 0 | 6 of 56 wrong at tap 12 (1 at tap 4, 1 at tap 8) | slow (schematic) | pending |
+| dr5_mux_settle (project) | <= 0.1 LSB | 0.087 LSB (0.070 tt, 0.054 slow, 0.060 slow_hot) | fast (schematic) | met |
+| dr6_th_settle (project) | <= 0.05 LSB | 0.033 LSB | slow (schematic) | met |
+| dr7_comp_speed (project) | <= 400 ps | 597 ps (357 ps at tt) | slow (schematic) | pending |
 | dr8_seg_toggle (project) | 0 | 0 mixed codes | tt (schematic) | met |
 | dr12_coarse (project) | 0 | 0 late | every corner (schematic) | met |
-| dr15_headroom (project) | >= 100 mV | 135 mV (194 at tt) | slow (schematic) | met |
-| decode_errors (project) | 0 | 17 (0 at tt and fast) | slow, slow_hot (schematic) | pending |
+| dr15_headroom (project) | >= 100 mV | 131 mV (188 at tt) | slow (schematic) | met |
+| decode_errors (project) | 0 | 8 (7 at slow_hot, 0 at tt and fast) | slow (schematic) | pending |
 | enc_errors (project) | 0 | 0 | every corner (schematic) | met |
 | clk_edges (project) | <= 60 ps | 58.0 ps (38 at tt) | slow_hot (schematic) | met |
 
@@ -80,9 +84,9 @@ Set-up and tests on a fresh machine (CI: `bash .ci/run`):
     make crossings  # each block's shortest bench at the four crossing corners of signoff/crossings.toml (not in CI)
     make demo       # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
 
-`make test` takes about 79 minutes on 8 cores (4722 s in the run above, over the 75-minute ceiling that
-the plan sets): the 30 mismatch samples of the ramp dominate (a ramp is about 13 minutes
-of one core). `make demo` takes about 15 minutes.
+`make test` takes about 84 minutes on 8 cores (5064 s in the run above, over the 75-minute ceiling that
+the plan sets): the 30 mismatch samples of the ramp dominate (a ramp is about 15 minutes of one core while
+seven others run). `make demo` takes about 15 minutes.
 
 The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:
 only SIGNOFF PASS is signed off.

@@ -244,11 +244,28 @@ signoff/escflash.toml or a private copy naming trial netlists or extractions; ex
   decision late. The latch nodes cost about 12 ps a fF, the detector nodes about 6.
 - *The converter on the third layout's extraction* (private copy of signoff/escflash.toml with the two [[cell]]
   entries, T/H and clock generator of that hour): `step` 9 code errors at tt and 13 at slow (the second layout: 17
-  and 16). At tt the coarse outputs cross mid-supply 443 to 501 ps after CLK's fall (schematic 353 to 393), 90 to 150
+  and 16); with the final T/H, clock generator, decode and bias, 11 at tt. At tt the coarse outputs cross mid-supply 443 to 501 ps after CLK's fall (schematic 353 to 393), 90 to 150
   ps before FRZ's rise; the freeze latches then resolve late, the decode's selects rise 350 to 450 ps after SEL
   and a wrong one comes on first for up to 100 ps (0 -> code 3 for an input of 5.5 LSB), and the mux outputs are
   0.4 to 0.9 LSB off at CKBF's fall. Not mended; the converter's rows stay on the schematics (pending:
   extracted_core).
+- *T/H: the bootstrapped switch* (DR6, DR1; escflash_th and the TRK driver in escflash_clkgen). A first cut (C_B 20 x
+  20 um, NMOS 16u, the PMOS kept) settled to 0.028 LSB at slow (`th_settle`), but VH moved 0.37 LSB at tt between
+  the hold read and CKBF's fall (`step`; 0.54 at slow): its gate was pulled down through an inverter and a
+  cascode, so the switch shut about 50 ps after the read; the bootstrap capacitor's bottom plate was pulled down
+  while its input device still conducted, dragging VIN 42 mV; and the PMOS dummy, two stages behind TRK, moved VH
+  4 mV around the read. Fix: the gate pulled down by TRK itself through a 24u cascode (gate VDD), the bottom plate
+  released only after the gate is low, the PMOS and its dummy removed, NMOS 36u, C_H 30 x 30 um for DR1 (28 x 28
+  gave 0.049), C_B 23 x 23, the compensation capacitor on TRKB. Then TRK's edges were 86 to 95 ps (the gate's
+  charge flows into TRK): a 32u NAND into three inv_16. Also met: a 32u NMOS without a scaled compensation
+  capacitor (pedestal -12.8 mV, 11 code errors in the step at tt); a 4.55 um compensation capacitor (-8.8 mV at
+  fast, 3 code errors there; 4.8 um: -6 mV, 0); the gate pulled down from TRKB instead (too late, 0.37 LSB).
+  Result: `th_settle` 0.033 / 0.037 LSB at slow / slow_hot, pedestal variation 0.018 LSB at slow, droop 0.007
+  LSB at slow_hot; `step` vh_kick 0.047 LSB at tt (0.10 at slow and slow_hot, printed), 0 code errors at every
+  corner. The macro's power rose to 2.56 mW at tt; the bias resistor 53u -> 58u (tails about 8 % lower) brought
+  it to 2.45 mW (`power`, tt) with the 1 mV decision at slow 592 -> 597 ps. Terminal pairs at fast (scratch deck
+  of th_settle with every node saved): gate-source, gate-drain and drain-source within VDD plus 0.15 V of edge
+  overshoot, as in the plain inverters; the switch's gate-bulk and the cascode's drain-bulk reach VDD + VIN.
 - *Decode and encoder, fewer devices* (for CI time, DR11): escflash_decode 188 -> 134 transistors (test mode through
   the freeze latches' inputs, SEG0, SEG1, SEG1 whose ones count is SEG; transmission-gate test writers; weak
   keepers in the TEST/SEG latches; Q1 and Q0 from the select terms' rail), escflash_enc 102 -> 82 (mirror carry
@@ -306,12 +323,40 @@ No block stops working at a crossing; the misses are the same as at the slow cor
 rows (dr5_mux_settle, dr6_th_settle, dr7_comp_speed, decode_errors). The crossings add no row. At x_ff_lowv_hot the comparator's rising decisions are the slow ones
 (579 ps at the bottom of the range against 276 ps falling).
 
+Part 3, on 2026-12-23 after the bootstrapped T/H, its TRK driver, the 134-transistor decode, the 82-transistor
+encoder, the 58u bias resistor and the mux bench's new reference (`make crossings`, all seven benches):
+
+| bench | x_ss_cold | x_ff_lowv_hot | x_ss_bcs | x_ff_wcs | budget |
+|---|---|---|---|---|---|
+| th_settle settle_err_lsb | 0.026 | 0.0019 | 0.022 | 0.0023 | 0.05: met |
+| th_settle pedestal_var_lsb | 0.020 | 0.0044 | 0.025 | 0.049 | 0.1: met |
+| th_settle droop_lsb | 0.0080 | 0.013 | 0.0085 | 0.026 | 0.02 at slow_hot (printed here) |
+| mux_settle mux_err_seg_lsb | 0.068 | 0.074 | 0.085 | 0.088 | 0.1: met |
+| mux_settle mux_err_far_lsb (printed) | 0.088 | 0.174 | 0.088 | 0.191 | printed |
+| comp_speed t_dec_ps (top) | 591 | 540 | 586 | 331 | 400: fails at three (R1) |
+| comp_speed vcsd_lo_mv | 136 | 213 | 141 | 177 | 100: met |
+| comp_coarse coarse_late (t_coarse_ps) | 0 (391) | 0 (465) | 0 (384) | 0 (239) | 0: met |
+| clkgen_timing edge_max_ps | 53.7 | 40.8 | 53.7 | 26.6 | 60: met |
+| clkgen_timing bbm_sel_n / bbm_sel_p (ps) | 98 / 175 | 54 / 102 | 98 / 175 | 36 / 66 | positive: met |
+| decode_check dec_errors (sel_settle_ps, overlap) | 8 (229, 1) | 0 (126, 0) | 8 (229, 1) | 0 (86, 0) | 0: fails at both ss crossings, as at slow |
+| enc_check enc_errors_setup | 0 | 0 | 0 | 0 | 0: met |
+
+No block stops working at a crossing; the misses are those of the slow corner (dr7_comp_speed, decode_errors).
+
 ## CI wall time (DR11)
 
-The clean-clone run of `.ci/run` on 2026-12-23 (00:38 to 01:57 UTC, /work/ci1) took 4722 s on 8 cores, exit 0,
-SIGNOFF PASS for signoff/escflash_core.toml and SIGNOFF OPEN for signoff/escflash.toml: over the 75-minute ceiling
-of the plan and far over its 30-minute aim. The 35 ramps (30 mismatch samples, four corners, 250 MS/s) take about
-13 to 14 minutes of one core each, the test-mode bench (two ramps long) started at 01:30 and ended last, and the
-DR4 bench adds three runs of about 10 minutes at slow. A converter conversion costs about 3 s of one core, 93 % of it
-in the 644 transistors' model evaluation; trapezoidal integration (30 % faster) failed at fast. What is left: fewer
-devices in the decode (188) and the encoder (102), which do only logic.
+The clean-clone run of `.ci/run` on 2026-12-23 (00:38 to 01:57 UTC) took 4722 s on 8 cores, exit 0, SIGNOFF PASS
+for signoff/escflash_core.toml and SIGNOFF OPEN for signoff/escflash.toml: over the 75-minute ceiling of the plan
+and far over its 30-minute aim. The 35 ramps (30 mismatch samples, four corners, 250 MS/s) took about 13 to 14
+minutes of one core each, the test-mode bench (two ramps long) started at 01:30 and ended last, and the DR4 bench
+added three runs of about 10 minutes at slow. A converter conversion cost about 3 s of one core, 93 % of it in the
+644 transistors' model evaluation; trapezoidal integration (30 % faster) failed at fast.
+
+The next clean-clone run (2026-12-23, 06:25 to 07:50 UTC, after the smaller decode and encoder and the
+bootstrapped T/H) took 5064 s: longer, not shorter. The converter has about 576 transistors (650 before), but a
+ramp now has 46950 time points (44407 before: the bootstrap's own fast edges) and took about 15 minutes of one core
+with eight runs sharing the machine; the test-mode bench started about 60 minutes in and ended last, at 84 minutes.
+That run's verdict was SIGNOFF FAIL for one item, the pending row codes_ramp under which nothing failed any more
+(removed since); SIGNOFF PASS for signoff/escflash_core.toml. Open: CI over the 75-minute ceiling; the levers left
+are the converter decks' time points (edges of the clock phases and the bootstrap) and the test-mode bench's
+place in the schedule.
