@@ -118,7 +118,8 @@ set clocks {CKB CKI}  ;# kept off the others' tracks and spines
 # and no trim kept the 1 mV decisions of comp_speed right at both tt and slow. With the clocks drawn on both sides
 # of a crossing pair: -7.3 mV without trim; 0.75 um (LA 8.1 fF, LB 8.0) gives -7.78 / -8.09 / -8.23 mV at vcm
 # 0.075 / 0.25 / 0.425 V (the schematic's -8.3) and every comp_speed decision right at tt and slow, where 0 and
-# 1.5 um each lose one at 0.075 V (build/h_L runs of 2026-12-23).
+# 1.5 um each lose one at 0.075 V (`signoff sim` of comp_speed and offset on the extraction, private
+# configurations, 2026-12-23).
 set trim(escflash_comp) {LA 0.75}
 
 proc sn {v} { return [expr {round($v / $::U) * $::U}] }

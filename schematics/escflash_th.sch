@@ -66,18 +66,12 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l28 lab=B}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l29 lab=VIN}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l30 lab=VSS}
 T {MBI 8u, gate TRK: B follows VIN while tracking, off before G falls (gate G: pedestal variation 0.048 LSB at slow_hot, gate TRK 0.017)} -80 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MB0A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MB0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 800 0 1 {name=l31 lab=DND}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l32 lab=B}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l34 lab=VSS}
-T {MB0A, MB0B 1u + 6u, both on DND: B to VSS in the hold phase once G is low (on DN they drew VIN down through B)} 520 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MB0B l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 800 0 1 {name=l35 lab=DND}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l36 lab=B}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l38 lab=VSS}
-T {} 1120 860 0 0 0.15 0.15 {}
+T {MB0 7u on DND: B to VSS in the hold phase once G is low (on DN it drew VIN down through B)} 520 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MGC l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 800 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l40 lab=G}

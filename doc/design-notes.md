@@ -266,6 +266,10 @@ signoff/escflash.toml or a private copy naming trial netlists or extractions; ex
   it to 2.45 mW (`power`, tt) with the 1 mV decision at slow 592 -> 597 ps. Terminal pairs at fast (scratch deck
   of th_settle with every node saved): gate-source, gate-drain and drain-source within VDD plus 0.15 V of edge
   overshoot, as in the plain inverters; the switch's gate-bulk and the cascode's drain-bulk reach VDD + VIN.
+  After the clean-clone run of 06:25 the two parallel bottom-plate pull-downs (1u and 6u, the same nets since the
+  1u one moved to DND) became one 7u device; `th_settle` 0.033 / 0.037 LSB at slow / slow_hot, `step` 0 code
+  errors at every corner with vh_kick 0.047 LSB at tt, `power` 2.448 mW at tt, `ramp` (no mismatch) at the four
+  corners below: the same figures to the digits quoted here.
 - *Decode and encoder, fewer devices* (for CI time, DR11): escflash_decode 188 -> 134 transistors (test mode through
   the freeze latches' inputs, SEG0, SEG1, SEG1 whose ones count is SEG; transmission-gate test writers; weak
   keepers in the TEST/SEG latches; Q1 and Q0 from the select terms' rail), escflash_enc 102 -> 82 (mirror carry
