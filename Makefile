@@ -1,7 +1,3 @@
-# escflash: netlists from schematics, tests and sign-off.
-# `make netlist` writes netlist/<cell>.spice from schematics/<cell>.sch with xschem and the kit's xschemrc;
-# `make check-netlist` regenerates them in build/ and fails on any difference from the committed ones.
-
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,7 +5,7 @@ PYTHON      ?= python3
 CELLS       := $(patsubst schematics/%.sch,%,$(wildcard schematics/escflash_*.sch))
 JOBS        ?= $(shell nproc)
 
-.PHONY: all netlist check-netlist pytest signoff test demo clean layout render extract crossings
+.PHONY: all netlist check-netlist pytest signoff test demo clean layout render extract crossings logic flow
 
 all: netlist
 
@@ -102,3 +98,12 @@ crossings:
 	  if test $$rc = 1 && grep -q '^row .*, missed' build/crossings/$$b.txt; then \
 	    echo "crossings: $$b ran; a row is missed at a crossing (listed above)"; \
 	  elif test $$rc != 0; then echo "crossings: $$b failed to run (exit $$rc)"; exit 1; fi; done
+
+# test logic around the model, in Icarus
+logic:
+	SIGNOFF_DIR=build/test_logic bash tests/logic/run.sh
+
+# test logic through the kit's OpenROAD flow, in build/flow
+FLOW_CORES ?= 1
+flow:
+	SIGNOFF_DIR=build/flow NUM_CORES=$(FLOW_CORES) bash flow/run.sh
