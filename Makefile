@@ -5,7 +5,7 @@ PYTHON      ?= python3
 CELLS       := $(patsubst schematics/%.sch,%,$(wildcard schematics/escflash_*.sch))
 JOBS        ?= $(shell nproc)
 
-.PHONY: all netlist check-netlist pytest signoff test demo clean layout render extract crossings logic flow
+.PHONY: all netlist check-netlist pytest signoff test demo clean layout render extract crossings logic flow model model-dr9 plots plots-draw power-split
 
 all: netlist
 
@@ -107,3 +107,33 @@ logic:
 FLOW_CORES ?= 1
 flow:
 	SIGNOFF_DIR=build/flow NUM_CORES=$(FLOW_CORES) bash flow/run.sh
+
+# model in Icarus and Verilator on round parameters, codes of the two compared
+model:
+	$(PYTHON) -m meas.model smoke --params tests/cases/model_round.params --dir build/model-smoke
+
+# DR9 outside CI: transistors and model on one 64-conversion sine at slow
+model-dr9:
+	signoff sim model/dr9.toml model_dr9 --corner slow --samples 0 --out build/model-dr9
+
+# datasheet plots, outside CI: a tt ramp and the model's sine into build/plots, then doc/escflash_*.png
+PLOTS_VENV ?= build/venv-plots
+PLOTS_RUNS ?= build/plots
+
+$(PLOTS_VENV)/.installed:
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q --disable-pip-version-check "numpy>=1.24" "pytest>=7" matplotlib
+	@touch $@
+
+plots:
+	signoff sim -j $(JOBS) signoff/escflash.toml ramp --corner tt --samples 0 --out $(PLOTS_RUNS)/sim-ramp
+	signoff sim signoff/escflash.toml model_sndr --corner slow --out $(PLOTS_RUNS)/sim-model_sndr
+	@$(MAKE) --no-print-directory plots-draw
+
+plots-draw: $(PLOTS_VENV)/.installed
+	$(PLOTS_VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_plots.py
+	$(PLOTS_VENV)/bin/python -m meas.plots --ramp $(PLOTS_RUNS)/sim-ramp --spectrum $(PLOTS_RUNS)/sim-model_sndr --out doc
+
+# power of each block group at tt
+power-split:
+	signoff sim signoff/escflash.toml power_split --corner tt --out build/power-split
