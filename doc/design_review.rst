@@ -91,9 +91,14 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - DR9
      - The model can't meet 0.15 LSB, and its SNDR would be optimistic.
      - medium
-     - Model parameters from block characterisation in the converter's surroundings.
-     - The model is not built yet (pending: model).
-     - not built yet
+     - Model parameters from block characterisation in the converter's surroundings at the row's corner
+       (T/H tau and pedestal against VH with the coarse comparators converting, fifteen in-context offsets,
+       decision delay, clock phases, mux settling), never from the converter's ramp.
+     - ``model_levels`` at tt (row model_levels); ``make model-dr9``: 64 conversions of a sine at 31/64 fclk
+       at slow on transistors and on the model.
+     - 0.0625 LSB at tt against the schematic transistors (``model_levels``, 2026-12-23): met. DR9 at slow: 11
+       of 64 codes differ, each by one code (rms 0.41 LSB); SNDR 25.73 dB on transistors, 25.78 dB on the
+       model (``make model-dr9``, 2026-12-23).
    * - DR10
      - 4 mV offset is no fallback for DNL and INL.
      - high
@@ -236,7 +241,10 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - None yet (a matched source impedance or less kick from the pair's drains).
      - ``offset`` (row dr2_offset_mean, printed).
-     - -8.4 mV at tt at each vcm on schematic and extraction alike (``offset``, tt, no mismatch).
+     - -8.4 mV at tt at each vcm on schematic and extraction alike (``offset``, tt, no mismatch). The model's
+       characterisation, with a third of the present C_H and the real T/H's pedestal taken apart, finds +0.1 to
+       +0.7 mV for every comparator, and the transistor ramp agrees with it within one ramp step
+       (``model_levels``, 2026-12-23): the offset bench's share of the first T/H may carry most of F3. Open.
    * - F4
      - The extracted comparator is slower than its schematic at slow: a 2.5 mV coarse decision takes 664 to
        852 ps against 392 ps (every node carries 14 to 20 fF of wiring), and on the first layout its rising

@@ -296,6 +296,60 @@ signoff/escflash.toml or a private copy naming trial netlists or extractions; ex
 - *Tried for simulation time, no gain*: gear maxord 3 and 4, and bypass=1, in the step deck (eight conversions
   at tt: the same 1375 time points, 25 to 27 s each).
 
+## Failures met in building the model, the test logic and the datasheet
+
+Figures come from `signoff sim CONFIG BENCH --corner C` runs of 2026-12-23 on the bench named; CONFIG was
+signoff/escflash.toml or a copy of it listing the same cells and benches.
+
+**The model** (model/escflash.sv, meas/characterise.py, meas/model.py).
+- *Pedestal read with the coarse comparators in reset*: the first characterisation read the T/H's pedestal with
+  the coarse comparators idle, so it missed what their evaluation leaves on VH (DR1's kick); the model's fine
+  transitions sat one ramp step low and `model_levels` gave 0.125 LSB at tt. Fix: the clock and T/H deck lets the
+  coarse comparators convert and reads the pedestal at CKBF's fall; the coarse offsets take VH's move between
+  CKBC's fall and CKBF's fall. `model_levels` 0.0625 LSB at tt, the worst transition one ramp step off.
+- *Model noise against a noiseless transient*: ngspice's devices are silent in transient, so `model_levels`
+  compares the model with its noise at zero; with the noise the figure moves by one ramp step (0.125 LSB, printed
+  as level_err_with_noise_lsb).
+- *Noise bandwidth*: 1/(2 t0) gave 2.6 mV, but t0 depends on the chosen V_swing. Fix: 1/(2 t_d), t_d the decision
+  time at 1 mV: 0.64 mV at tt and 0.52 mV at slow, an estimate from .noise.
+- *Mux time constant read at CKBF's fall*: at tt the mux had settled below the resolution there. Fix: mux_tau is
+  half the time from SEL's rise to e^-2 of the move. At 0.45 V the mux settles with 130 to 150 ps at tt against
+  35 to 50 ps lower in the range; the model takes the largest.
+- *Simulators' quirks*: Icarus 13 compares a byte with an escaped literal such as "\t" wrongly and crashed on a
+  string index past the end; Verilator's $sscanf returns -1 on a line with fewer fields than its format. Fix: the
+  parameter reader splits each line by character codes.
+- *A command bench starts in the project's root with no .spiceinit*: its first probe wrote files there. Fix: the
+  characterisation works in its run folder and writes its own .spiceinit (one thread, the kit's OSDI models).
+- *Offsets in the surroundings against the offset bench*: the characterisation finds +0.1 to +0.7 mV for every
+  comparator (a third of the present C_H, the real T/H's pedestal taken apart), where `offset` gives a mean of
+  about -9 mV with its share of the first T/H's switch and 23 um capacitor. The transistor ramp agrees with the
+  characterisation (`model_levels`); F3's cause is reopened for the comparator's next cut, whose offset bench
+  takes escflash_th's own netlist.
+- Cost, one core: characterisation 4.2 core-minutes at tt and 4.4 at slow; `model_levels` about 16 (its
+  transistor ramp 11 to 13, run after the characterisation so that the bench holds one core); `model_sndr` about
+  5; DR9 (`make model-dr9`) about 9.
+
+**The test logic** (rtl/escflash_test.sv, tests/logic/, flow/).
+- *One incrementer behind a 16:1 mux of the counters*: a 4.3 ns path at the slow Liberty corner (setup slack 0.39
+  ns of 5 ns with the 5 % derate). Fix: a saturating incrementer for each counter, enabled by a one-hot of the
+  registered code: setup slack 0.85 ns at slow.
+- *Hold at the fast corner*: with HOLD_SLACK_MARGIN 0.05 the worst hold slack at fast was 0.072 ns (the reset
+  synchroniser); 0.1 gives 0.117 ns (`flow`).
+- *Detailed routing sets the flow's cost*: about 4.5 of its 6 single-thread minutes, with 600 to 1000 Metal2
+  shorts and spacing faults in the first pass that clear by the fourth; 30 % utilisation instead of 40 % did not
+  help (9.3 minutes).
+- *Icarus 13*: no associative array indexed by a string (the bench keeps its parameters in two arrays), and an
+  element of an automatic task's local array passed as an output read X and once crashed vvp (read into a scalar
+  first).
+- Cost, one core: `test_logic` 0.2 core-minutes, `flow` 6.
+
+**The datasheet's runs.**
+- *Power split against the power bench*: the group totals of `power_split` give 2.4448 mW against `power`'s
+  2.4484 mW at tt. Both decks at reltol 1e-4 (copies) give 2.446 mW and no group moves by more than 1 uW, so the
+  gap is the step control at the converter decks' reltol of 1e-3, not the wiring.
+- *Ramp at 250 MS/s without mismatch*: 0 code errors at tt, slow_hot and fast, 3 at slow (`ramp --samples 0` at
+  the four corners).
+
 ## Crossings (`make crossings`, outside CI)
 
 Run on 2026-12-22 (part 1, clock generator with its 14u/26u delays before the last change) and 2026-12-23
