@@ -8,8 +8,10 @@ converter exists at transistor level (schematics of every leaf cell, the two han
 core (six comparators, three muxes) is drawn in Magic, DRC and LVS clean, with its own row met at every corner
 on the extraction. The converter's rows still run on the schematics: the extracted comparator is too slow for
 the coarse window (the converter on the extraction gives 11 code errors at tt in the step; doc/design_review.rst,
-F4). The slow corners, the comparator's offset at
-the bottom of the range, the model, the test logic and the datasheet are open (signoff/pending).
+F4). A timed real-number model (model/escflash.sv), the test logic (rtl/escflash_test.sv) with its OpenROAD
+flow, and the datasheet (doc/datasheet.md) stand beside the circuits. Open (signoff/pending): the converter on
+its extraction, the comparator's offset at the bottom of the range with DNL and INL, and the slow corner's
+comparator speed, freeze and decode timing.
 
 ```
  VIN -/\/- [T/H] - VH -+- 3 coarse comp (taps 4, 8, 12) - C1..C3 - decode - S0..S3 - 3 x mux4 - Y1..Y3
@@ -25,7 +27,16 @@ latches on C1..C3 written by clocked inverters, TEST/SEG latches, ones count, on
 transistors), escflash_clkgen (kit buffers, transistor NANDs and two rppd delays), escflash_enc (mirror carry and
 sum gates and four static flip-flops; 82 transistors). netlist/escflash_core.spice and netlist/escflash.spice are hand-written. layout/escflash.tcl draws
 escflash_mux4, escflash_comp (common-centroid pairs with dummies) and escflash_core with the kit's Magic device
-generators; signoff/escflash_core.toml checks them. The design notes (doc/design-notes.md) hold each failure met,
+generators; signoff/escflash_core.toml checks them.
+
+The model takes its parameters from block simulations at the corner that it stands for: meas/characterise.py
+runs the ladder, the T/H with the real clock generator, the fifteen comparators in their surroundings, the
+decision delay, the mux and a .noise estimate of the comparator noise, writes a parameter file and runs the model
+in Icarus and in Verilator (meas/model.py). The test logic steps SEG through 0..3 with TEST high, drops the two
+conversions in flight after each change, counts hits per code and flags missing codes; its bench runs around the
+model in Icarus (tests/logic/), and flow/ takes it through the kit's stock OpenROAD flow. The datasheet gives the
+pins, conditions, every figure with its corner, source and run, the timing, the test logic's registers and the
+power of each block group, with plots made by meas/plots.py (`make plots`). The design notes (doc/design-notes.md) hold each failure met,
 each budget moved and the crossings; the design-review findings and their runs are in doc/design_review.rst.
 
 ## Results
@@ -83,10 +94,17 @@ Set-up and tests on a fresh machine (CI: `bash .ci/run`):
     make extract    # the drawn cells' extractions, fingers joined (layout/merge_fingers.py), build/extracted/merged/
     make crossings  # each block's shortest bench at the four crossing corners of signoff/crossings.toml (not in CI)
     make demo       # the 256-conversion ramp at tt (also at 250 MS/s): prints the codes, DNL and INL
+    make model      # the model in Icarus and Verilator on round parameters, the two simulators' codes compared
+    make model-dr9  # 64 conversions of a sine at slow on transistors and on the model (DR9; about 9 core-minutes)
+    make logic      # the test logic's benches around the model (Icarus)
+    make flow       # the test logic through the kit's OpenROAD flow in build/flow (about 6 core-minutes)
+    make plots      # a tt ramp and the model's sine into build/plots/, then doc/escflash_*.png (matplotlib)
+    make power-split  # the power of each block group at tt (benches/power_split.sp)
 
 `make test` takes about 84 minutes on 8 cores (5064 s in the run above, over the 75-minute ceiling that
 the plan sets): the 30 mismatch samples of the ramp dominate (a ramp is about 15 minutes of one core while
 seven others run). `make demo` takes about 15 minutes.
 
-The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:
+The design tools come with the machine (ngspice, xschem, Magic, Netgen, KLayout, Icarus, Verilator, Yosys, OpenROAD
+and its flow scripts in $FLOW_HOME), and `.ci/run` stops if one is missing. The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:
 only SIGNOFF PASS is signed off.
