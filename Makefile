@@ -71,9 +71,12 @@ pytest:
 
 # The drawn core's own configuration (DRC, LVS, its row), then the converter's; both always run, and either's
 # SIGNOFF FAIL or ERROR fails the target.
+# The core's configuration runs beside the converter's, on two cores, for CI's time.
 signoff:
-	@rc=0; signoff run -j $(JOBS) signoff/escflash_core.toml || rc=1; \
-	  signoff run -j $(JOBS) signoff/escflash.toml || rc=1; exit $$rc
+	@mkdir -p build; rc=0; \
+	  signoff run -j 2 signoff/escflash_core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	  signoff run -j $(JOBS) signoff/escflash.toml || rc=1; \
+	  wait $$core || rc=1; cat build/signoff-core.log; exit $$rc
 
 test: check-netlist pytest layout signoff
 

@@ -41,15 +41,15 @@ each budget moved and the crossings; the design-review findings and their runs a
 
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone, 2026-12-23 06:25 to 07:50 UTC (CI wall
-time 5064 s). That run's verdict was SIGNOFF FAIL for one item only: the pending row codes_ramp, under which
-nothing failed any more (0 code errors at every corner); the row has been removed since, and every other failure
-was on the pending list. Every converter row is on the **schematics**: the core is drawn and checked on its own
-(`signoff run signoff/escflash_core.toml` in the same CI: SIGNOFF PASS, DRC and LVS clean, core_decisions 0 wrong
-decisions at all four corners on the **extracted** core, the planted layout fault caught), but the converter does
-not simulate its extraction yet (pending: extracted_core; on the extraction the step has 11 code errors at tt,
-`signoff sim` of a private copy of the configuration naming the two extractions). Worst figure and where it
-occurs; pending rows are in signoff/pending with their reasons.
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone of commit a875111, 2026-12-23 17:35 to
+19:37 UTC: exit 0, SIGNOFF OPEN (every failing item on the pending list), every planted fault caught, and
+`signoff/escflash_core.toml` SIGNOFF PASS. Its wall time was 7341 s, over CI's 120 minutes; after it the core's
+configuration runs beside the converter's and the ladder fault is planted at release runs only (about 6.5
+minutes), which no whole run has timed yet. Every converter row is on the **schematics**: the core is drawn and
+checked on its own (DRC and LVS clean, core_decisions 0 wrong decisions at all four corners on the **extracted**
+core), but the converter does not simulate its extraction yet (pending: extracted_core; 11 code errors at tt in
+the step on the third layout's extraction). Worst figure and where it occurs; pending rows are in
+signoff/pending with their reasons.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -58,18 +58,20 @@ occurs; pending rows are in signoff/pending with their reasons.
 | offset_sigma | <= 4 mV | 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V, mean -10.2 / -9.2 / -9.1 mV | tt, 30 samples (schematic) | pending |
 | missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
 | dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt, 30 samples (schematic) | pending |
-| inl | <= 0.65 LSB | 1.16 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
-| sndr | >= 23 dB | none | - | pending: model not built |
+| inl | <= 0.65 LSB | 1.17 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| sndr | >= 23 dB | 25.50 dB, Icarus and Verilator alike | slow (model) | met |
 | power | <= 2.5 mW | 2.45 mW | tt (schematic) | met |
 | testmode | <= 0.2 LSB | 0.0625 LSB | tt (schematic) | met |
-| model_levels | <= 0.15 LSB | none | - | pending: model not built |
-| logic_bench, logic_reset, flow_* | specification | none | - | pending: test logic not built |
+| model_levels | <= 0.15 LSB | 0.0625 LSB | tt (model against the schematic) | met |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | Icarus | met |
+| flow_violations | 0 | 0 | OpenROAD flow | met |
+| flow_slack_slow, flow_slack_fast | >= 0 ns | 0.387 ns, 0.117 ns (both hold) | slow and fast Liberty, 5 % derate | met |
 | codes_step_250 (stretch) | 0 | 15 | slow, 250 MS/s | printed |
 | codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
 | core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
 | dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic) | met |
 | dr3_memory (project) | <= 0.05 LSB | 0.031 LSB | tt (schematic) | met |
-| dr4_freeze (project) | 0 | 6 of 56 wrong at tap 12 (1 at tap 4, 1 at tap 8) | slow (schematic) | pending |
+| dr4_freeze (project) | 0 | 4 of 56 wrong at tap 12 (0 at tap 4, 1 at tap 8; 1 / 1 / 6 in the run of 06:25) | slow (schematic) | pending |
 | dr5_mux_settle (project) | <= 0.1 LSB | 0.087 LSB (0.070 tt, 0.054 slow, 0.060 slow_hot) | fast (schematic) | met |
 | dr6_th_settle (project) | <= 0.05 LSB | 0.033 LSB | slow (schematic) | met |
 | dr7_comp_speed (project) | <= 400 ps | 597 ps (357 ps at tt) | slow (schematic) | pending |
@@ -101,9 +103,8 @@ Set-up and tests on a fresh machine (CI: `bash .ci/run`):
     make plots      # a tt ramp and the model's sine into build/plots/, then doc/escflash_*.png (matplotlib)
     make power-split  # the power of each block group at tt (benches/power_split.sp)
 
-`make test` takes about 84 minutes on 8 cores (5064 s in the run above, over the 75-minute ceiling that
-the plan sets): the 30 mismatch samples of the ramp dominate (a ramp is about 15 minutes of one core while
-seven others run). `make demo` takes about 15 minutes.
+`make test` took 122 minutes on 8 cores in the run above (7341 s, against CI's 120 and the plan's 75): the 35 ramps dominate (638 of about 790 core-minutes; a ramp took about 18 minutes of one core while seven
+others ran), and the test-mode bench, queued behind them by the rows' order, started 78 minutes in and ran 37. `make demo` takes about 15 minutes.
 
 The design tools come with the machine (ngspice, xschem, Magic, Netgen, KLayout, Icarus, Verilator, Yosys, OpenROAD
 and its flow scripts in $FLOW_HOME), and `.ci/run` stops if one is missing. The project needs `signoff`, the sign-off tool on this machine. The last line of its output is the verdict:

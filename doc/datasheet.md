@@ -54,8 +54,10 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacit
 Each figure gives its corner, its source (schematic, extracted layout or model) and the run that made it. The
 runs are:
 
-- **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) on a clean clone,
-  2026-12-23 06:25 to 07:50 UTC.
+- **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) in `.ci/run` on a clean
+  clone of commit a875111, 2026-12-23 17:35 to 19:37 UTC. It also confirmed the model and test-logic rows:
+  SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
+  and 0.117 ns of slack.
 - **ramp**: `signoff sim signoff/escflash.toml ramp --corner tt --samples 0 --out build/doc/sim-ramp`,
   2026-12-23 15:33 to 15:53 UTC (no mismatch; the same command also runs the ramp at 250 MS/s).
 - **power**: `signoff sim build/doc/escflash.toml power --corner tt` and `... power_split --corner tt`,
@@ -79,7 +81,7 @@ Acceptance rows of the specification:
 | comparator offset sigma | ≤ 4 mV | 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
 | missing codes | 0 in each of 30 samples | 0 | tt, 30 samples | schematic | CI | met |
 | DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (2 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| INL | ≤ 0.65 LSB in each of 30 samples | 1.16 LSB (6 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (6 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
 | SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.50 dB | slow | model | model | met |
 | power at 200 MS/s | ≤ 2.5 mW | 2.45 mW | tt | schematic | CI | met |
 | test-mode thresholds against normal transitions | ≤ 0.2 LSB | 0.0625 LSB | tt | schematic | CI | met |
@@ -111,7 +113,7 @@ These rows of the project's own budgets are unmet:
 
 | row | budget | figure | corner | source | run |
 |---|---|---|---|---|---|
-| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 1 / 1 / 6 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
+| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 0 / 1 / 4 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
 | dr7_comp_speed: 1 mV decision at the top of the range | ≤ 400 ps | 597 ps | slow | schematic | CI |
 | decode_errors: decode's Q later than 100 ps after FRZ's rise | 0 | 8 (7 at slow_hot, 0 at tt and fast) | slow | schematic | CI |
 
