@@ -418,3 +418,14 @@ That run's verdict was SIGNOFF FAIL for one item, the pending row codes_ramp und
 (removed since); SIGNOFF PASS for signoff/escflash_core.toml. Open: CI over the 75-minute ceiling; the levers left
 are the converter decks' time points (edges of the clock phases and the bootstrap) and the test-mode bench's
 place in the schedule.
+
+The clean-clone run of 2026-12-23, 17:35 to 19:37 UTC (commit a875111, with the model, the test logic and its
+flow) took 7341 s: over CI's 120 minutes. Its spec check took 6836 s and its faults 391 s (the ladder fault's
+model characterisation at slow set that). The 35 ramps took about 18 minutes of one core each with eight runs
+sharing the machine (638 core-minutes of about 790); the test-mode bench, queued behind them by the locked rows'
+order, started 78 minutes in and ran 37, and every other run had ended 9 minutes before it. Changed after that
+run, not yet timed by a whole run: the core's configuration runs beside the converter's on two cores (it took 94
+s), and the ladder fault is planted at release runs only. Cost by bench in that run (core-minutes, wall time of
+each run under that load): ramp 638, offset 44, model_levels 26, dr4_freeze 24, flow 9, model_sndr 8, decode_check
+7, mux_settle 6, power 6, step 5, enc_check 3, clkgen_timing 2, the rest under 1; testmode 37. The lever left is the
+converter decks' cost per conversion.
