@@ -60,6 +60,8 @@ cc3 c3 0 5f
 cf1 f1 0 5f
 cf2 f2 0 5f
 cf3 f3 0 5f
+* every decision latch starts low, so the operating point has one solution
+.ic v(c1)=0 v(c2)=0 v(c3)=0 v(f1)=0 v(f2)=0 v(f3)=0
 .save v(vh) v(c1) v(c2) v(c3) v(f1) v(f2) v(f3) v(ckbc) v(ckbf)
 .tran 2p {10*tp} 0 5p
 .csparam vddv = {vdd}

@@ -429,3 +429,27 @@ s), and the ladder fault is planted at release runs only. Cost by bench in that 
 each run under that load): ramp 638, offset 44, model_levels 26, dr4_freeze 24, flow 9, model_sndr 8, decode_check
 7, mux_settle 6, power 6, step 5, enc_check 3, clkgen_timing 2, the rest under 1; testmode 37. The lever left is the
 converter decks' cost per conversion.
+
+CI's landing run of commit 6ccac29 (2026-12-23) passed in 5951 s: under CI's 120 minutes, over the plan's 75.
+
+We then looked for a cheaper step control. The step deck (20 conversions, tt) was run on one core with the
+converter decks' options changed in private copies, each against a reference at reltol 1e-4. We compared VH
+200 ps after TRK's fall, VH at CKBF's fall, CKBF's fall and the codes of 18 conversions.
+
+| options (with KLU, gear) | time points | analysis time | VH held | VH at CKBF↓ | CKBF↓ | codes differing |
+|---|---|---|---|---|---|---|
+| reltol 1e-4 (reference) | 11437 | 152 s | | | | |
+| reltol 1e-3 (the decks now) | 4858 | 65 s | 0.38 mV | 0.42 mV | 2 ps | 0 |
+| reltol 3e-4, chgtol 1e-13 | 3388 | 55 s | 1.00 mV | 1.06 mV | 6.5 ps | 0 |
+| reltol 1e-3, trtol 20 | 2896 | 44 s | 0.77 mV | 1.17 mV | 33 ps | 0 |
+| reltol 1e-3, chgtol 1e-13 | 2202 | 38 s | 1.08 mV | 2.39 mV | 16 ps | 2 of 18 |
+| reltol 1e-3, chgtol 1e-13, trtol 15 | 1760 | 33 s | 2.31 mV | 3.22 mV | 33 ps | 2 of 18 |
+| reltol 1e-3, chgtol 1e-12 | | | | | | stopped at 54 ns, 'timestep too small' (vrefh) |
+
+itl4 = 40 and gmin = 1e-10 left the time points and iterations unchanged (eight conversions). Each looser step
+control that saves a third of the time moves the clock generator's edges by 16 to 33 ps or changes codes, so the
+decks keep reltol 1e-3. A profile of the same deck (perf, four conversions) puts 58 % of the time in PSP103's
+evaluation and another 14 % in its pow, log and exp calls: a conversion costs in proportion to the transistors
+and their Newton iterations (about 3.9 per time point, a quarter of the time points rejected by the truncation
+error). The converter has 574 transistors: comparators 264, decode 134, encoder 82, clock generator 64, muxes 45,
+T/H 14. The lever left is the transistor count of the comparator's fifth cut, the decode and the encoder.
