@@ -453,3 +453,9 @@ evaluation and another 14 % in its pow, log and exp calls: a conversion costs in
 and their Newton iterations (about 3.9 per time point, a quarter of the time points rejected by the truncation
 error). The converter has 574 transistors: comparators 264, decode 134, encoder 82, clock generator 64, muxes 45,
 T/H 14. The lever left is the transistor count of the comparator's fifth cut, the decode and the encoder.
+
+**core_taps' operating point.** signoff noted that the core's bench reached its operating point only by
+ngspice's transient fallback. At slow and fast the gmin and source stepping failed even with the decision
+latches started low: with TRK low and the selects off at time zero, the three mux outputs float. Fix: each mux
+output starts at the first period's input (`.ic`), and the operating point converges directly at slow and fast
+(`signoff sim signoff/escflash_core.toml core_taps`, extracted core, 0 decision errors at both).
