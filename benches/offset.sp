@@ -1,24 +1,12 @@
-escflash_comp offset and memory: trip point by bisection, as a fine comparator sees its inputs in the converter
-* Specification, Definitions, Offset (offset_sigma; design review DR2 for the mean, DR3 for the memory).
-* One escflash_comp with its escflash_bias, clocked as a fine comparator in the converter (ideal clock edges on the
-* converter's timing: track while CLK is high, TRK falls 60 ps after CLK's fall, CKB low from 1.2 ns after CLK's fall
-* to CLK's rise).
-* INN, the reference, is driven as a fine comparator's reference: an escflash_ladder with both ends at vcm through
-* rs_ref, so that its middle tap (T8) stands at vcm behind the middle tap's ladder resistance, then one conducting
-* gate of an escflash_mux4 (select S0 on, precharge off).
-* INP, the held input, is sampled from a source through rs_in onto its share of the hold capacitance (one sixth of
-* escflash_th's C_H and of its switch and dummies: six comparators sit on VH) as the track-and-hold samples it.
-* Each bisection step is one transient of five conversions: a lead-in at 0.45 V, a conversion at 0.05 V, a test at
-* va, a conversion at 0.45 V, a test at vb. The previous decision alternates (low before va's test, high before
-* vb's), so va converges on the trip point after a conversion at the bottom of the range and vb on the trip point
-* after one at the top. Fourteen steps over vcm +- 100 mV resolve 12 uV.
-* Prints vos_mv: the input at which the comparator says high in half of its decisions, (va + vb) / 2, minus vcm,
-* in mV; memory_lsb: |vb - va| in LSB (DR3: the trip point after a conversion at 0.05 V against one at 0.45 V);
-* trip_lo_mv and trip_hi_mv, each history's trip point minus vcm.
+escflash_comp offset and memory by bisection, fed as a fine comparator
+* Each bisection step is one transient: a lead-in at 0.45 V, a conversion at 0.05 V, a test at va, a conversion
+* at 0.45 V and a test at vb. va then converges on the trip point after a low decision and vb on the one after a
+* high decision, so memory_lsb = |vb - va| / LSB and vos_mv = (va + vb) / 2 - vcm.
 .include ../netlist/escflash_comp.spice
 .include ../netlist/escflash_bias.spice
 .include ../netlist/escflash_ladder.spice
 .include ../netlist/escflash_mux4.spice
+.include ../netlist/escflash_th.spice
 
 * the reference's level; a row sets it with at = {vcm = [...]}, and this default serves a run without one
 .param vcm = 0.25
@@ -35,27 +23,19 @@ escflash_comp offset and memory: trip point by bisection, as a fine comparator s
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* held input: five conversions, each input step at the start of a track phase, through rs_in
+* held input
 vsrc src 0 pwl(0 {vtop}
 + {1*T} {vtop} {1*T+te} {vbot}
 + {2*T} {vbot} {2*T+te} {va}
 + {3*T} {va}   {3*T+te} {vtop}
 + {4*T} {vtop} {4*T+te} {vb})
 rin src vin {rs_in}
-* T/H switch and hold capacitor, one sixth of escflash_th (NMOS 36u/6, PMOS 8u/6, dummies 22u/6 and 5u/6,
-* C_H 23u x 23u / 6): this comparator's share of the sampled charge and of the kick that lands on VH
+* track-and-hold at one sixth, as six comparators share VH
 vtrk trk 0 pulse({vdd} 0 {tsamp - te/2} {te} {te} {T/2 - te} {T})
 vtrkb trkb 0 pulse(0 {vdd} {tsamp - te/2} {te} {te} {T/2 - te} {T})
-* dummy gates open just after the switch has shut, as escflash_th's local inverters make them
-vdn dn 0 pulse(0 {vdd} {tsamp + 25p - te/2} {te} {te} {T/2 - te} {T})
-vdp dp 0 pulse({vdd} 0 {tsamp + 25p - te/2} {te} {te} {T/2 - te} {T})
-xsn vh trk vin 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xsp vh trkb vin vdd sg13_lv_pmos w=1.33u l=0.13u ng=1
-xsnd vh dn vh 0 sg13_lv_nmos w=3.67u l=0.13u ng=1
-xspd vh dp vh vdd sg13_lv_pmos w=0.83u l=0.13u ng=1
-xch vh 0 cap_cmim w=9.4u l=9.4u
+xth vin vh trk trkb vdd 0 escflash_th m={1/6}
 
-* reference: ladder with both ends at vcm (T8 at vcm behind the middle tap's resistance), one mux gate on
+* reference through the middle tap and one mux gate
 vref refsrc 0 {vcm}
 rrefh refsrc refh {rs_ref}
 rrefl refsrc refl {rs_ref}
@@ -68,11 +48,11 @@ vpre0 pre 0 0
 vpre1 preb 0 {vdd}
 xmux t8 t9 t10 t11 s0 s1 s1 s1 s0b s1b s1b s1b refsrc pre preb inn vdd 0 escflash_mux4
 
-* comparator: CKB high = reset; low from 1.2 ns after CLK's fall to CLK's rise (the fine phase)
+* comparator in the fine phase
 vckb ckb 0 pulse({vdd} 0 {tev - te/2} {te} {te} {T/2 - 1.2n - te} {T})
 xbias vbp vddb 0 escflash_bias
 xdut vh inn ckb vbp out outb vdd 0 escflash_comp
-* the decode or encoder input that each output drives
+* encoder input load
 cout out 0 5f
 coutb outb 0 5f
 .ic v(out)=0 v(outb)={vdd}

@@ -244,7 +244,10 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - -8.4 mV at tt at each vcm on schematic and extraction alike (``offset``, tt, no mismatch). The model's
        characterisation, with a third of the present C_H and the real T/H's pedestal taken apart, finds +0.1 to
        +0.7 mV for every comparator, and the transistor ramp agrees with it within one ramp step
-       (``model_levels``, 2026-12-23): the offset bench's share of the first T/H may carry most of F3. Open.
+       (``model_levels``, 2026-12-23). With the offset bench sampling through escflash_th at one sixth
+       (``offset``, tt, 30 samples, 2026-12-23 23:40) the mean is -1.85 / -0.94 / -0.60 mV at vcm 0.075 / 0.25 /
+       0.425 V and the no-mismatch offset -0.65 / -0.45 / -0.28 mV: the -8.4 mV came from the bench's copy of the
+       first T/H. The ramp's transitions 4, 8 and 12 against the others stay to be read again (DR18). Open.
    * - F4
      - The extracted comparator is slower than its schematic at slow: a 2.5 mV coarse decision takes 664 to
        852 ps against 392 ps (every node carries 14 to 20 fF of wiring), and on the first layout its rising

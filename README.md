@@ -55,7 +55,7 @@ signoff/pending with their reasons.
 |---|---|---|---|---|
 | codes_step | 0 | 0 code errors | every corner (schematic) | met |
 | codes_ramp | 0 | 0 code errors | every corner (schematic) | met |
-| offset_sigma | <= 4 mV | 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V, mean -10.2 / -9.2 / -9.1 mV | tt, 30 samples (schematic) | pending |
+| offset_sigma | <= 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V, mean -1.85 / -0.94 / -0.60 mV (offset run of 23:40 with the T/H share from escflash_th) | tt, 30 samples (schematic) | pending |
 | missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
 | dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt, 30 samples (schematic) | pending |
 | inl | <= 0.65 LSB | 1.17 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
@@ -70,7 +70,7 @@ signoff/pending with their reasons.
 | codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
 | core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
 | dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic) | met |
-| dr3_memory (project) | <= 0.05 LSB | 0.031 LSB | tt (schematic) | met |
+| dr3_memory (project) | <= 0.05 LSB | 0.011 LSB (offset run of 23:40) | tt (schematic) | met |
 | dr4_freeze (project) | 0 | 4 of 56 wrong at tap 12 (0 at tap 4, 1 at tap 8; 1 / 1 / 6 in the run of 06:25) | slow (schematic) | pending |
 | dr5_mux_settle (project) | <= 0.1 LSB | 0.087 LSB (0.070 tt, 0.054 slow, 0.060 slow_hot) | fast (schematic) | met |
 | dr6_th_settle (project) | <= 0.05 LSB | 0.033 LSB | slow (schematic) | met |
@@ -82,8 +82,9 @@ signoff/pending with their reasons.
 | enc_errors (project) | 0 | 0 | every corner (schematic) | met |
 | clk_edges (project) | <= 60 ps | 58.0 ps (38 at tt) | slow_hot (schematic) | met |
 
-The offset's mean is about -9 to -10 mV at each vcm (the printed DR2 row): a common shift of every fine
-threshold, from the reference's larger kick behind the mux and ladder (doc/design_review.rst, F3).
+The offset bench samples INP through escflash_th at one sixth since 2026-12-23 23:40 (`signoff sim
+signoff/escflash.toml offset --corner tt --samples 30`). With it the mean offset is -1.85 / -0.94 / -0.60 mV, where
+the bench's former copy of the first T/H gave -9 to -10 mV (doc/design_review.rst, F3).
 
 ## Use
 

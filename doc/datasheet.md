@@ -78,7 +78,7 @@ Acceptance rows of the specification:
 | code errors, step at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic |
 | code errors, step at 200 MS/s | 0, extracted core | 11 | tt | extracted core | design notes (third layout) | unmet |
 | code errors, ramp at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic, not run on the extraction |
-| comparator offset sigma | ≤ 4 mV | 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
+| comparator offset sigma | ≤ 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | offset run, 2026-12-23 23:40 | unmet at 0.075 V |
 | missing codes | 0 in each of 30 samples | 0 | tt, 30 samples | schematic | CI | met |
 | DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (2 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
 | INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (6 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
@@ -88,7 +88,7 @@ Acceptance rows of the specification:
 | model levels against extracted transistors | ≤ 0.15 LSB | 0.0625 LSB | tt | model against schematic | model | met against the schematic, not yet the extraction |
 | code errors, step at 250 MS/s (stretch) | 0 | 15 | slow | schematic | CI | unmet (printed) |
 | code errors, ramp at 250 MS/s (stretch) | 0 | 3 | slow | schematic | CI | unmet (printed) |
-| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.73 / 3.06 / 2.53 mV | tt, 30 samples | schematic | CI | unmet (printed) |
+| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.96 / 2.40 mV | tt, 30 samples | schematic | offset run, 2026-12-23 23:40 | unmet (printed) |
 
 Further figures:
 

@@ -459,3 +459,66 @@ ngspice's transient fallback. At slow and fast the gmin and source stepping fail
 latches started low: with TRK low and the selects off at time zero, the three mux outputs float. Fix: each mux
 output starts at the first period's input (`.ic`), and the operating point converges directly at slow and fast
 (`signoff sim signoff/escflash_core.toml core_taps`, extracted core, 0 decision errors at both).
+
+## Failures met in the comparator's fifth cut (issue: comparator fifth cut)
+
+Figures come from `signoff sim signoff/escflash.toml BENCH --corner C` on a copy of the project that held the
+cell, 2026-12-23, unless a private deck is named. The converter keeps the fourth cut until a fifth cut meets the
+speed at slow.
+
+**First attempt** (46 devices). The pair drives 4.2 kohm rppd loads (1u x 16u) from a 128u/0.5u always-on
+tail. A clocked latch with PMOS inputs (4u/0.2u, tail 8u/0.13u on CKB) reads D1 and D2 straight onto LA and LB,
+with an NMOS cross pair (2u/0.2u) and no current in reset. NMOS differential detectors pull the precharged SA or
+SB low once LA and LB are a threshold apart, so the common rise of both latch nodes never reaches the SR latch,
+which is the fourth cut's with its output gates.
+
+| figure | tt | slow | slow_hot | fast | budget |
+|---|---|---|---|---|---|
+| 1 mV decision, top / mid / bottom (ps) | 396 / 403 / 410 | 519 / 547 / 560 | 626 / 646 / 655 | 260 / 265 / 283 | <= 400 at slow |
+| pair V_SD at 0.05 V (mV) | 196 | 323 | 238 | 133 | >= 100 |
+| tail current (uA) | 185 | 122 | 138 | 252 | +-35 % of tt |
+| late 2.5 mV coarse decisions | 0 | 4 | 6 | 0 | 0 |
+
+- Offset over 30 samples at tt: sigma 2.74 / 2.54 / 2.56 mV at vcm 0.075 / 0.25 / 0.425 V, means within
+  0.26 mV (the fourth cut: about -8.4 mV), memory at most 0.023 LSB. With the mismatch of the tail, the pair and
+  the loads switched off, sigma is 1.32 mV: the latch's own offset of about 4.5 mV divided by the preamplifier's
+  gain of 3.4. The offset runs took about 9 core-minutes a vcm.
+- Preamplifier in reset (private .ac deck): gain 2.9 to 3.5 and bandwidth 1.5 to 1.9 GHz at tt and slow; input
+  capacitance 24 to 31 fF against 29 to 42 fF for the fourth cut. Noise from .noise (KLU off, fclk/1024 to
+  1.25 GHz): 0.28 mV rms at tt, 0.26 to 0.27 at slow; ideal resistors in place of the rppd loads give the same.
+  Power 0.27 mW a comparator at tt (0.28 for the fourth cut).
+- `step`: 1 code error at tt and 3 at slow (the fourth cut: 0 and 0). At tt a 12.5 mV coarse bit reached C2 only
+  90 ps before FRZ rose.
+
+Failures on the way:
+- *The latch's common kick reached the reference.* The latch tail lifts its common node by 0.42 V as CKB falls,
+  and the input devices' gate charge lifts D1 and D2 by about 90 mV. M2's C_GD carried this to INN (1.5 kohm,
+  40 fF) three times more than to the held INP: +2.1 mV offset and wrong 1 mV decisions. Fix: a PMOS gate
+  capacitor from CKB to each drain (1u/0.2u), which gives its charge back as CKB falls; the offset stays within
+  0.6 mV at every corner (1.2u overcompensated at fast).
+- *VH followed the preamplifier's output.* While the muxes settle, the fine preamplifiers' drains swing by up to
+  0.3 V, and their C_GD moved VH by +0.02 to -0.11 LSB with the code (2 code errors in `step` at tt). Fix:
+  cap_cmim of about C_GD from each input to the opposite drain. VH then moves by a flat -0.07 LSB at tt, over
+  dr1_vh_kick's 0.05.
+- *PMOS StrongARM at 1.08 V* (cross PMOS in series with the inputs): 1274 ps at slow, its metastable point near
+  VDD/2, about one threshold at ss, -40 C. Replaced by the NMOS cross pair.
+- *PMOS differential detectors*: 645 to 704 ps at slow. Replaced by the precharged NMOS detectors.
+- *Open: speed at slow.* The latch runs on tens of uA because its PMOS inputs see about 0.68 V of |V_GS| with the
+  drains at 0.34 to 0.44 V. At slow the decision splits into about 125 ps of integration, 175 of regeneration,
+  110 in the detector and 120 in the gates; wider inputs, lower drains, a larger latch tail and lighter gates
+  each gained at most 30 ps.
+
+**First attempt, drawn** (layout/escflash.tcl's table-driven plan, on the attempt's netlist; not committed). The
+rows from the foot: tail, input pair in common centroid with dummies, the two rppd loads (each two 8 um segments in
+series, drawn dummy A B B A dummy), the clock inverter, the latch, the SR latch and output gates; 16.3 x 80.8 um.
+DRC and LVS were clean with EXTBlock and pSD added over each rppd after Magic, which writes rppd without them.
+`core_decisions` gave 1 late coarse decision at slow_hot on the extraction (0 on the schematic core).
+- *Latch nodes at 7 to 10 fF of wiring, not 3.* Wiring from the extraction: LA/LB 7.5/7.4, Q/QB 7.0/7.0, SA/SB
+  7.9/8.0, R/S 10.4/10.1 fF. A track in each channel and a spine for every node, with clock tracks either side
+  of a crossing pair, can't reach 3 fF. The latch cluster must be drawn by hand with local Metal1 and Metal2.
+- *The extraction is 110 to 210 ps slower than the schematic at slow* (`comp_speed`, falling 205 to 210, rising
+  111 to 124; `comp_coarse` 117 to 176), against 60.
+- *Offset from the drawing.* -1.5 to -3.3 mV at tt from CKB and CKI onto LA and LB (0.1 to 0.2 fF apart where
+  the pair crosses the axis on two levels), enough to lose the falling 1 mV decisions. The left net of a
+  crossing pair on the upper level in every channel and a 3.2 um longer LA track gave back the schematic's
+  offset within 0.2 mV, a trim that must be tuned again for any size change.
