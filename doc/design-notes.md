@@ -522,3 +522,34 @@ DRC and LVS were clean with EXTBlock and pSD added over each rppd after Magic, w
   the pair crosses the axis on two levels), enough to lose the falling 1 mV decisions. The left net of a
   crossing pair on the upper level in every channel and a 3.2 um longer LA track gave back the schematic's
   offset within 0.2 mV, a trim that must be tuned again for any size change.
+
+**Second attempt** (35 devices, schematic only, not yet in the converter: the drawn core still holds the fourth
+cut). The preamplifier is the first attempt's. At ss, -40 C and 1.08 V, Vtn + |Vtp| is about VDD, so a CMOS cross
+pair has no gain at its common level (an NMOS StrongARM fed by PMOS followers stalled with both outputs at 0.55 V)
+and the NMOS cross pair under the PMOS inputs must do all the regenerating. The first attempt's decision at slow
+split into about 100 ps of common rise from ground, 150 of regeneration, 140 in the detectors and 150 in the
+output gates. Changes:
+- LA and LB are equalized in reset (one 0.3u device) instead of pulled to ground, so they start near Vtn
+  (0.38 V at slow).
+- The cross pair at minimum length, 2u/0.13u (-30 ps); the detectors 1u (-40 ps, less load and less charge
+  returned into the losing node); the latch tail 12u; the kick-cancelling gate capacitors 0.7u.
+- A NAND SR latch on SA and SB, with R and S driving pull-downs on OUT and OUTB, in place of the NOR latch and
+  its 12 output-gate devices. OUT rises one gate after SB and falls one inverter after SA.
+
+| figure | tt | slow | slow_hot | fast | budget |
+|---|---|---|---|---|---|
+| 1 mV decision, top / mid / bottom (ps) | 282 / 287 / 291 | 388 / 391 / 397 | 435 / 446 / 452 | 194 / 197 / 219 | <= 400 at slow |
+| pair V_SD at 0.05 V (mV) | 197 | 323 | 238 | 133 | >= 100 |
+| late 2.5 mV coarse decisions (slowest, ps) | 0 (271) | 0 (373) | 0 (411) | 0 (189) | 0 |
+
+- Offset over 30 samples at tt: sigma 3.13 / 2.83 / 2.85 mV at vcm 0.075 / 0.25 / 0.425 V (aim 3.0, row 4),
+  means within 0.26 mV, memory at most 0.013 LSB. The smaller cross-pair area costs the 0.075 V figure; a 3u/0.13u
+  pair gives 368 / 390 / 400 ps at slow in a short trial (offset not run).
+- `step`: 0 code errors at tt and at slow (the fourth cut: 0 and 0), 14 at slow at 250 MS/s (stretch).
+  dr1_vh_kick 0.070 LSB at tt against 0.05 (the fourth cut 0.047): not traced yet.
+- Power 275 uW a comparator at tt (comp_speed deck, periods 5 to 8).
+- Tried without gain: a PMOS cross pair from the latch tail beside the inputs (460 to 560 ps, wrong decisions at
+  2u); lower drains (R 12u: the latch's kick onto D outweighed the smaller preamplifier output, wrong 1 mV
+  decisions); detectors writing OUT and OUTB onto a keeper (the decision then depended on the previous output);
+  a weak always-on precharge in place of the clocked one; 1.5u kick-cancelling capacitors (overcancel).
+- Next: the drawing, with the latch cluster by hand (3 fF a latch node), then the converter on it.
