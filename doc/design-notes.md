@@ -553,3 +553,31 @@ output gates. Changes:
   decisions); detectors writing OUT and OUTB onto a keeper (the decision then depended on the previous output);
   a weak always-on precharge in place of the clocked one; 1.5u kick-cancelling capacitors (overcancel).
 - Next: the drawing, with the latch cluster by hand (3 fF a latch node), then the converter on it.
+
+**Second attempt, drawn** (on a copy of the project, 2026-12-24; not yet on main). The tail, the pair and the
+loads stay in the table-driven rows. The latch core with its detectors and equalizer, the R/S inverters and the
+NAND inputs form one hand-placed, mirror-symmetric cluster wired in Metal1 and Metal2, one item of the table.
+The cell is 20.2 x 70.5 um, and `signoff run signoff/escflash_core.toml` gives SIGNOFF PASS (DRC, LVS,
+core_decisions 0 at the four corners on the extraction, the layout fault caught).
+
+| on the extraction against the schematic, slow | extraction | schematic |
+|---|---|---|
+| `comp_coarse`, 2.5 mV decisions | 415 to 449 ps, 0 late | 355 to 373 ps |
+| `comp_speed`, 1 mV falling | 494 to 515 ps | 378 to 393 ps |
+| `comp_speed`, 1 mV rising | 433 to 445 ps | 384 to 397 ps |
+| `offset` at tt without mismatch, vcm 0.075 / 0.25 / 0.425 V | -1.16 / -1.19 / -0.92 mV | -0.45 / -0.44 / -0.16 mV |
+
+Wiring per node from the extraction: LA/LB 6.2, SA/SB 3.0, OUT/OUTB 10.2/10.4, R/S 6.6/6.3 fF.
+- *SA and SB at 7.7 fF* while the inverters and NAND inputs stood beside the cluster as table devices (a 7 um
+  drop and a Metal3 track to four gates). Fix: those four devices of each side moved into the cluster with their
+  gates on SA's Metal1 level: SA/SB 3.0 fF, OUT/OUTB 12.7 to 10.2 fF, the cell 37 to 20 um wide.
+- *The offset moved with the clock's wiring.* CKB's spine on the axis ran over the pair's gates and took 0.47 fF
+  from INP and from INN; INN recovers through the ladder and the mux but INP holds the kick (-1.78 mV at tt).
+  Found by scaling groups of the extraction's capacitors, since making the asymmetric ones symmetric changed
+  nothing. Fix: CKB's spines outside the tail's gates (-1.20 mV).
+- *TopMetal1 spacing between the MIM pads* with INP and INN near the axis; moving the spines out brought VBP
+  within 1.2 um (VBP to INP/INN 0.6 to 2.0 fF) and lost falling 1 mV decisions. Fix: each pad shifted 0.5 um
+  outward on Metal5.
+- *Open.* The falling 1 mV decision is about 120 ps slower than the schematic (dr7 at 496 ps), the coarse one 60 to
+  86 ps; LA and LB keep 6.2 fF of the cluster's own strips (LA to TL 1.5 fF, LA to LB 1.0 fF); CKB to D1 and D2
+  (0.82 fF each) adds to the kick-cancelling capacitors and accounts for about 0.34 mV of the offset's shift.
