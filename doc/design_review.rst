@@ -104,8 +104,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - In-converter sigma ceiling 3.0 mV.
      - offset_sigma beside the dnl and inl rows in the README table.
-     - Offset sigma 6.73 / 3.06 / 2.53 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.19 LSB (2 of 30 over), INL
-       1.16 LSB (6 of 30 over) (CI): unmet.
+     - Offset sigma 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.19 LSB (3 of 30 over), INL
+       1.17 LSB (7 of 30 over) (clean-clone CI run of commit fcafd71, 2026-12-23 23:48): unmet.
    * - DR11
      - Simulation time never measured.
      - medium

@@ -41,11 +41,10 @@ each budget moved and the crossings; the design-review findings and their runs a
 
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone of commit a875111, 2026-12-23 17:35 to
-19:37 UTC: exit 0, SIGNOFF OPEN (every failing item on the pending list), every planted fault caught, and
-`signoff/escflash_core.toml` SIGNOFF PASS. Its wall time was 7341 s, over CI's 120 minutes; after it the core's
-configuration runs beside the converter's and the ladder fault is planted at release runs only (about 6.5
-minutes), which no whole run has timed yet. Every converter row is on the **schematics**: the core is drawn and
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone of commit fcafd71, 2026-12-23 23:48 to
+2026-12-24 01:28 UTC: exit 0, SIGNOFF OPEN (every failing item on the pending list), every planted fault caught, and
+`signoff/escflash_core.toml` SIGNOFF PASS. Its wall time was 6020 s, with two design runs sharing the 8 cores; the
+landing run of commit 6ccac29 took 5951 s. Every converter row is on the **schematics**: the core is drawn and
 checked on its own (DRC and LVS clean, core_decisions 0 wrong decisions at all four corners on the **extracted**
 core), but the converter does not simulate its extraction yet (pending: extracted_core; 11 code errors at tt in
 the step on the third layout's extraction). Worst figure and where it occurs; pending rows are in
@@ -55,10 +54,10 @@ signoff/pending with their reasons.
 |---|---|---|---|---|
 | codes_step | 0 | 0 code errors | every corner (schematic) | met |
 | codes_ramp | 0 | 0 code errors | every corner (schematic) | met |
-| offset_sigma | <= 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V, mean -1.85 / -0.94 / -0.60 mV (offset run of 23:40 with the T/H share from escflash_th) | tt, 30 samples (schematic) | pending |
+| offset_sigma | <= 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V, mean -1.85 / -0.94 / -0.60 mV | tt, 30 samples (schematic) | pending |
 | missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
-| dnl | <= 0.9 LSB | 1.19 LSB (2 of 30 samples over) | tt, 30 samples (schematic) | pending |
-| inl | <= 0.65 LSB | 1.17 LSB (6 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| dnl | <= 0.9 LSB | 1.19 LSB (3 of 30 samples over) | tt, 30 samples (schematic) | pending |
+| inl | <= 0.65 LSB | 1.17 LSB (7 of 30 samples over) | tt, 30 samples (schematic) | pending |
 | sndr | >= 23 dB | 25.50 dB, Icarus and Verilator alike | slow (model) | met |
 | power | <= 2.5 mW | 2.45 mW | tt (schematic) | met |
 | testmode | <= 0.2 LSB | 0.0625 LSB | tt (schematic) | met |
@@ -70,7 +69,7 @@ signoff/pending with their reasons.
 | codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
 | core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
 | dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic) | met |
-| dr3_memory (project) | <= 0.05 LSB | 0.011 LSB (offset run of 23:40) | tt (schematic) | met |
+| dr3_memory (project) | <= 0.05 LSB | 0.011 LSB | tt (schematic) | met |
 | dr4_freeze (project) | 0 | 4 of 56 wrong at tap 12 (0 at tap 4, 1 at tap 8; 1 / 1 / 6 in the run of 06:25) | slow (schematic) | pending |
 | dr5_mux_settle (project) | <= 0.1 LSB | 0.087 LSB (0.070 tt, 0.054 slow, 0.060 slow_hot) | fast (schematic) | met |
 | dr6_th_settle (project) | <= 0.05 LSB | 0.033 LSB | slow (schematic) | met |
@@ -82,9 +81,8 @@ signoff/pending with their reasons.
 | enc_errors (project) | 0 | 0 | every corner (schematic) | met |
 | clk_edges (project) | <= 60 ps | 58.0 ps (38 at tt) | slow_hot (schematic) | met |
 
-The offset bench samples INP through escflash_th at one sixth since 2026-12-23 23:40 (`signoff sim
-signoff/escflash.toml offset --corner tt --samples 30`). With it the mean offset is -1.85 / -0.94 / -0.60 mV, where
-the bench's former copy of the first T/H gave -9 to -10 mV (doc/design_review.rst, F3).
+The offset bench samples INP through escflash_th at one sixth. With it the mean offset is -1.85 / -0.94 / -0.60 mV
+in the run above, where the bench's former copy of the first T/H gave -9 to -10 mV (doc/design_review.rst, F3).
 
 ## Use
 

@@ -55,7 +55,7 @@ Each figure gives its corner, its source (schematic, extracted layout or model) 
 runs are:
 
 - **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) in `.ci/run` on a clean
-  clone of commit a875111, 2026-12-23 17:35 to 19:37 UTC. It also confirmed the model and test-logic rows:
+  clone of commit fcafd71, 2026-12-23 23:48 to 2026-12-24 01:28 UTC. It also confirmed the model and test-logic rows:
   SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
   and 0.117 ns of slack.
 - **ramp**: `signoff sim signoff/escflash.toml ramp --corner tt --samples 0 --out build/doc/sim-ramp`,
@@ -78,17 +78,17 @@ Acceptance rows of the specification:
 | code errors, step at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic |
 | code errors, step at 200 MS/s | 0, extracted core | 11 | tt | extracted core | design notes (third layout) | unmet |
 | code errors, ramp at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic, not run on the extraction |
-| comparator offset sigma | ≤ 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | offset run, 2026-12-23 23:40 | unmet at 0.075 V |
+| comparator offset sigma | ≤ 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
 | missing codes | 0 in each of 30 samples | 0 | tt, 30 samples | schematic | CI | met |
-| DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (2 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (6 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (3 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (7 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
 | SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.50 dB | slow | model | model | met |
 | power at 200 MS/s | ≤ 2.5 mW | 2.45 mW | tt | schematic | CI | met |
 | test-mode thresholds against normal transitions | ≤ 0.2 LSB | 0.0625 LSB | tt | schematic | CI | met |
 | model levels against extracted transistors | ≤ 0.15 LSB | 0.0625 LSB | tt | model against schematic | model | met against the schematic, not yet the extraction |
 | code errors, step at 250 MS/s (stretch) | 0 | 15 | slow | schematic | CI | unmet (printed) |
 | code errors, ramp at 250 MS/s (stretch) | 0 | 3 | slow | schematic | CI | unmet (printed) |
-| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.96 / 2.40 mV | tt, 30 samples | schematic | offset run, 2026-12-23 23:40 | unmet (printed) |
+| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.96 / 2.40 mV | tt, 30 samples | schematic | CI | unmet (printed) |
 
 Further figures:
 
