@@ -60,7 +60,7 @@ cc3 c3 0 5f
 cf1 f1 0 5f
 cf2 f2 0 5f
 cf3 f3 0 5f
-* every decision latch starts low, so the operating point has one solution
+* decisions start low
 .ic v(c1)=0 v(c2)=0 v(c3)=0 v(f1)=0 v(f2)=0 v(f3)=0
 * the mux outputs float until TRK rises: they start at the first period's input
 .ic v(xcore.y1)={vrefl + (m0 + 0.5) * lsb} v(xcore.y2)={vrefl + (m0 + 0.5) * lsb} v(xcore.y3)={vrefl + (m0 + 0.5) * lsb}

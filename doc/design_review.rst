@@ -286,3 +286,25 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - The bench reads the tap at CLK's fall, with the selects off for half a period and before any select edge.
      - ``mux_settle`` (row dr5_mux_settle).
      - 0.070 LSB at tt and 0.055 at slow against the static tap (design notes): met.
+   * - DR16
+     - The extracted comparator is slow because its regenerating nodes carry the wiring (12 ps a fF on a latch
+       node at slow).
+     - high
+     - Fifth cut drawn with the latch, detectors, R/S inverters and NAND inputs as one hand-placed,
+       mirror-symmetric cluster in Metal1 and Metal2; tail, pair and loads in the table-driven rows. Not on main
+       yet.
+     - ``signoff run signoff/escflash_core.toml``; ``comp_coarse`` and ``comp_speed`` at slow on the extraction
+       against the schematic (private configuration listing the extracted comparator, 2026-12-24).
+     - Second attempt: SIGNOFF PASS; LA/LB 6.2 fF, SA/SB 3.0 fF of wiring (aim 3); falling 1 mV decision 494 to
+       515 ps against 378 to 393, coarse 415 to 449 ps against 355 to 373 (aim within 60 ps). Open.
+   * - DR20
+     - The comparator's stack does not fit 1.08 V with the isolation devices: the miss moves between the top
+       (DR7) and the bottom (DR15, offset at 0.075 V).
+     - high
+     - Fifth cut: the pair drives rppd loads as a continuous preamplifier, read by a clocked latch with PMOS
+       inputs; LA and LB equalized in reset; a NAND SR latch. Not on main yet: the converter keeps the fourth cut.
+     - ``comp_speed`` at slow at 0.075, 0.25 and 0.45 V; ``comp_speed`` at tt and slow for dr15; ``offset`` at tt
+       over 30 samples (a copy of the project holding the cell, 2026-12-24).
+     - Second attempt on the schematic: 388 / 391 / 397 ps at slow, pair V_SD 323 mV at slow, sigma 3.13 / 2.83 /
+       2.85 mV. Extracted: 496 ps at slow. Fourth cut on main (CI run of fcafd71): 597 ps, 6.72 mV at 0.075 V.
+       Open.
