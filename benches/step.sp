@@ -30,7 +30,7 @@ cd0 d0 0 10f
 * take a conversion about three times faster; VH held at sampling moved by under 1 mV (0.04 LSB), the same for
 * every code, in the comparison recorded in doc/design-notes.md.
 .options reltol=1e-3 klu
-.tran 10p {20/fclk} 0 100p
+.tran 10p {24/fclk} 0 100p
 .control
 save v(d3) v(d2) v(d1) v(d0) v(xdut.vh) v(xdut.trk) v(xdut.ckbf)
 run

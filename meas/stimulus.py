@@ -15,9 +15,12 @@ EDGE = "50p"  # bench source edges, as the clock's
 
 # Step (specification, Definitions, Step): code centres visiting all 16 codes and each of the 12 ordered
 # segment changes between consecutive conversions, among them 0 -> 15 and 15 -> 0. Segment pairs in order:
-# 03 30 01 12 23 31 13 32 20 02 21 10, then 03 30 01 12 once more.
+# 03 30 01 12 23 31 13 32 20 02 21 10, then 03 30 01 12 once more, then 20 01 13 32.
+# Each coarse tap 4k is crossed both ways, code 4k after a code below it and code 4k - 1 after one above it.
+# A coarse comparator keeps its previous bit until it decides, so a decision that ends after FRZ's rise only
+# gives a wrong code when the bit changes.
 STEP_LEAD = [7, 15]
-STEP_CODES = [0, 15, 0, 5, 10, 14, 7, 13, 9, 2, 11, 4, 3, 12, 1, 6, 8]
+STEP_CODES = [0, 15, 0, 5, 10, 14, 7, 13, 9, 2, 11, 4, 3, 12, 1, 6, 8, 3, 4, 12, 11]
 
 # Test mode (specification, Definitions, Test mode): a normal-mode ramp over the full range, then for each
 # segment s a ramp over that segment in test mode; each piece is preceded by lead-in conversions whose codes

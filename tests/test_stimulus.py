@@ -21,6 +21,13 @@ def test_step_order_visits_every_code_and_all_twelve_segment_changes():
     assert (0, 15) in pairs and (15, 0) in pairs
 
 
+def test_step_order_crosses_each_coarse_tap_both_ways():
+    pairs = list(zip(stimulus.STEP_CODES, stimulus.STEP_CODES[1:]))
+    for tap in (4, 8, 12):
+        assert any(b == tap and a < tap for a, b in pairs), f"no code {tap} after a lower code"
+        assert any(b == tap - 1 and a >= tap for a, b in pairs), f"no code {tap - 1} after a higher code"
+
+
 def test_testmode_schedule_covers_full_ramp_and_each_segment():
     pieces = stimulus.testmode_pieces()
     assert pieces[0][:2] == (0, 0) and pieces[0][3] == 256
