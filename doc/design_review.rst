@@ -3,7 +3,7 @@ Design review: findings and the runs that show them
 
 One row for each finding of the design review of the plan (DR1 to DR11), of the review of the changed plan
 (DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
-R6) and of the findings met while closing the corners (F1 to F7), in the project's own words. A figure names
+R6) and of the findings met while closing the corners (F1 to F7) and at ff, 1.32 V, 105 C (F8), in the project's own words. A figure names
 its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23, 06:25
 to 07:50 UTC (its table is in the README), "earlier CI" the clean-clone run of 00:38 the same day; a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
 private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
@@ -269,8 +269,9 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        The bootstrapped T/H's TRK driver brought the macro to 2.56 mW at tt; the bias resistor 53u -> 58u lowers
        the six tails by about 8 % (2.45 mW; 1 mV decision at slow 592 -> 597 ps, ``comp_speed``).
      - ``power`` at tt (row power).
-     - 2.45 mW at tt on the schematics (``power``, tt, 2026-12-23): met; the extracted core's power is not
-       judged yet.
+     - 2.46 mW at tt on the schematics: met; 2.58 mW with the extracted core in place of its schematic, over
+       the limit (``power`` at tt, the second through a copy of the configuration listing the extracted core,
+       2026-12-24).
    * - F6
      - Two selects above VDD/2 together at slow and slow_hot on the decode's bench (its ``overlap`` figure is 1),
        with the earlier decode as with the present one: the break-before-make that the architecture asks of the
@@ -308,3 +309,9 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Second attempt on the schematic: 388 / 391 / 397 ps at slow, pair V_SD 323 mV at slow, sigma 3.13 / 2.83 /
        2.85 mV. Extracted: 496 ps at slow. Fourth cut on main (CI run of fcafd71): 597 ps, 6.72 mV at 0.075 V.
        Open.
+   * - F8
+     - ff, 1.32 V, 105 C: code 4 after code 3 read 3.
+     - high
+     - Ladder end segments 25 ohm short; comparator R/S inverters skewed low.
+     - ``step`` at fast, 105 C (row codes_step_fast_hot).
+     - 0 code errors (design notes, 2026-12-24): met.

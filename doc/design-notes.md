@@ -581,3 +581,68 @@ Wiring per node from the extraction: LA/LB 6.2, SA/SB 3.0, OUT/OUTB 10.2/10.4, R
 - *Open.* The falling 1 mV decision is about 120 ps slower than the schematic (dr7 at 496 ps), the coarse one 60 to
   86 ps; LA and LB keep 6.2 fF of the cluster's own strips (LA to TL 1.5 fF, LA to LB 1.0 fF); CKB to D1 and D2
   (0.82 fF each) adds to the kick-cancelling capacitors and accounts for about 0.34 mV of the offset's shift.
+
+## Code errors at fast transistors, 1.32 V and 105 C
+
+Figures come from `signoff sim signoff/escflash.toml BENCH --corner C` runs of 2026-12-24 (`--at temp=105` where
+105 C is named), or from scratch copies of the step deck that convert an input on tap 4 plus an offset, each
+after the centre of a chosen code, in alternation. No document listed fast transistors at 1.32 V and 105 C among
+the corners, and the four locked corners hold fast only with -40 C.
+
+- *The step did not cross every coarse tap in both directions.* A coarse comparator keeps its previous bit until
+  it decides, so a decision that ends after FRZ's rise only gives a wrong code when the bit changes. The step
+  held code 8 after code 6, code 12 after code 3, code 3 after code 4 and code 7 after code 14, but no code 4
+  after a lower code and no code 11 after a higher one. Fix: four conversions appended to the step (8, then 3,
+  4, 12, 11) and a test that the order crosses each coarse tap both ways; the row codes_step_fast_hot runs the
+  step at fast with 105 C. Before the circuit changes below, the longer step gave 0 code errors at the four
+  corners and 1 at ff, 1.32 V, 105 C (code 4 after code 3 read 3). The step deck now takes 23 conversions
+  instead of 19: 72 to 84 s of one core a run at the four corners and at 105 C, seven runs sharing the machine.
+- *Cause.* At ff, 1.32 V, 105 C transition 4 lay more than 16 mV above the ideal tap when the previous
+  conversion was code 3 (code 4's centre is 12.5 mV above it). Three parts added up. The ladder's end drop
+  through the 25 ohm reference sources put tap 4 3.4 mV high. The T/H left VH 5.3 to 6.2 mV under VIN
+  (`th_settle`: pedestal +0.8 to +1.3 mV at tt, +5.5 to +5.9 at slow, -5.1 to -6.2 at fast). The coarse
+  comparator's rising decision at the bottom of the range was slow on a fast, hot die: `comp_coarse` gave 383
+  ps at fast and 463 ps at tt with 105 C (223 and 295 ps at their own temperatures), while the converter's coarse
+  window is 328 ps and 399 ps there (`clkgen_timing`). Inside the window SA and SB first fell together, to about
+  0.5 V, as LA and LB rose past the low NMOS threshold, and R = not SA stayed high until the losing latch node
+  had fallen back; OUT can rise only once R is low.
+- *Attempt 1, adopted: the ladder's end segments.* R1 and R16 are 2.94 um long, 25 ohm short of a segment, so
+  that through the reference sources every tap sits on its ideal level. A DC deck of the ladder puts taps 1 and
+  15 within 0.006 mV of ideal at tt, 0.59 mV at bcs and 0.50 mV at wcs (6 mV before). Transition 4 from below at
+  ff, 1.32 V, 105 C moved to between +14 and +16 mV; the step still gave 1 code error there.
+- *Attempt 2, not adopted: a pedestal that follows the supply.* With its compensation capacitor removed, the
+  switch's charge leaves -25.5 mV at tt, -18.4 at slow, -34.5 at fast and -23.4 at ff, 1.08 V, 105 C, the same
+  at -40 and 105 C (copies of `th_settle`): about 35 to 39 mV a volt of VDD, as VDD - 0.47 V, where the
+  compensation from TRKB grows as VDD. A second capacitor on a node that falls from VREFH to VSS at sampling
+  gave +2.3 / +5.3 / -2.9 mV at tt / slow / fast. The part that follows the process (about 5 mV between ss and
+  ff at one supply) remains, the fast corner gains 3 mV, and the T/H would need a reference pin. A single
+  compensating node pulled between VREFH and VDD was worse: its NMOS to VREFH sits at threshold at ss and left a
+  settling error of 0.15 LSB.
+- *Attempt 3, adopted: R/S inverters skewed low.* MIAP and MIBP 1.5u (2u), MIAN and MIBN 2u (1u), so the common
+  fall of SA and SB leaves R and S low and OUT follows the winning side. The comparator's other devices and its
+  offset are unchanged.
+
+| figure | before | attempts 1 and 3 |
+|---|---|---|
+| `step` code errors at tt / slow / slow_hot / fast | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 |
+| `step` code errors at ff, 1.32 V, 105 C | 1 | 0 |
+| transition 4 from below / from above at ff, 1.32 V, 105 C (scratch decks, mV from the ideal tap) | above +16 / | +9.5 to +10 / +6 to +8 |
+| `comp_coarse` t_coarse at tt / slow / slow_hot / fast (ps) | 295 / 400 / 414 / 223 | 296 / 412 / 425 / 220 |
+| `comp_coarse` t_coarse at tt and fast with 105 C (ps) | 463 / 383 | 307 / 238 |
+| `comp_speed` top / mid / bottom at slow (ps) | 597 / 403 / 426 | 604 / 405 / 461 |
+| `comp_speed` top / mid / bottom at tt (ps) | 357 / 423 / 473 | 318 / 301 / 340 |
+| `comp_speed` top / mid / bottom at slow_hot (ps) | 584 / 526 / 725 | 557 / 425 / 483 |
+| `offset` sigma at vcm 0.075 / 0.25 / 0.425 V, 30 samples at tt (mV) | 6.72 / 2.96 / 2.40 (CI) | 6.69 / 2.94 / 2.39 |
+| `dr4_freeze` wrong codes at taps 4 / 8 / 12, slow | 0 / 1 / 4 | 2 / 5 / 5 (the ladder alone: 1 / 2 / 5) |
+| `power` at tt (mW) | 2.448 | 2.456 |
+| `ramp` at tt without mismatch: transitions 1 and 15 (LSB) | 1.1875 / 14.75 | 0.9375 / 14.9375 |
+
+- *dr4_freeze moved.* Its test conversions sit within 1 uV of a coarse trip point, and each change moved the count
+  (the ladder alone, which does not touch the coarse path, 0 / 1 / 4 to 1 / 2 / 5). The skewed R/S inverters also
+  hold an undecided output at its old value a little longer at slow, which the freeze latch then takes late at
+  tap 8. The row stays listed with the new figure.
+- *Drawn.* The four inverters' widths changed in layout/escflash.tcl's table; `signoff run
+  signoff/escflash_core.toml`: SIGNOFF PASS (DRC, LVS, core_decisions 0 at the four corners on the extraction,
+  the layout fault caught), cell 19.93 x 70.55 um.
+- Left open: the pedestal's spread over corners (-6 to +6 mV), now the largest part of the offset error at slow
+  and fast.
