@@ -97,19 +97,19 @@ T {MF: footer: the cross NMOS draw no current against the precharge in reset} 45
 C {devices/lab_pin.sym} 4580 30 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 4540 0 0 0 {name=l43 lab=CKI}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MIAP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MIAP: R = not SA, threshold skewed low (1.5u against MIAN's 2u): SA and SB first fall together, down to about 0.5 V at fast and hot corners, and R must stay low until SA falls alone} 4780 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MIAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MIAP: R = not SA; PMOS 2u for a fast rise of R (OUT falls from R)} 4780 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 4820 0 0 0 {name=l46 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 0 0 0 {name=MIAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 0 0 0 {name=MIAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MIAN: R = not SA} 5020 64 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5060 30 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 5060 0 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 0 0 0 {name=MIBP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MIBP: S = not SB, skewed as MIAP} 5260 78 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 0 0 0 {name=MIBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MIBP: S = not SB; PMOS 2u as MIAP} 5260 78 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5300 -30 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 5300 0 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5520 0 0 0 {name=MIBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 0 0 0 {name=MIBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MIBN: S = not SB} 5500 92 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5540 30 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 5540 0 0 0 {name=l52 lab=VSS}
