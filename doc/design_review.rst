@@ -312,6 +312,6 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - F8
      - ff, 1.32 V, 105 C: code 4 after code 3 read 3.
      - high
-     - Ladder end segments 25 ohm short; comparator R/S inverters skewed low.
+     - Ladder end segments 25 ohm short; skewed R/S inverters fixed it but broke the ramp at fast.
      - ``step`` at fast, 105 C (row codes_step_fast_hot).
-     - 0 code errors (design notes, 2026-12-24): met.
+     - 1 code error (design notes, 2026-12-24): open.

@@ -47,7 +47,11 @@ impedances.
 | load on each D pin | | 10 | | fF |
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), slow_hot (ss, 1.08 V,
-105 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
+105 C, wcs) and fast (ff, 1.32 V, -40 C, bcs). The step is also run at fast with 105 C.
+
+The ladder is matched to reference sources of 25 ohm. Its two end segments are 25 ohm shorter than the others,
+so that each tap sits on its ideal level. A lower source impedance widens the converter's range and a higher one
+narrows it.
 
 ## Electrical characteristics
 
@@ -188,9 +192,12 @@ All times are in ps. The coarse window (CKBC low) is 398 / 558 / 533 / 312 ps at
 TRK rises only after the selects are off, so VIN never meets a tap: the NMOS side of this break-before-make
 is 54 ps at tt and 36 ps at fast. The worst 10-90 % edge of the phases is 58.0 ps at slow_hot (38.2 at tt).
 
-At slow, a 1 mV fine decision at the top of the range takes 597 ps from CKBF's fall (CI), so it ends about
-2.33 ns after CLK's fall, inside the 2.5 ns hold but later than the plan's 1.6 ns. D[3:0] changes 250 to 373 ps
+At slow, a 1 mV fine decision at the top of the range takes 604 ps from CKBF's fall (`comp_speed`, 2026-12-24),
+so it ends about 2.33 ns after CLK's fall, inside the 2.5 ns hold but later than the plan's 1.6 ns. D[3:0] changes 250 to 373 ps
 after CLK's rise at the source at tt with 10 fF a pin (ramp), and holds from then to the next such change.
+
+Codes are valid once the comparators' bias node VBP has settled after VDD comes up. After a fast supply step the
+first conversions must be discarded, even with the clock running.
 
 ## Test mode
 
@@ -249,24 +256,29 @@ rise and TEST and SEG set up 0.3 ns before CLK's fall.
 
 ## Power
 
-The macro takes 2.445 mW at tt and 200 MS/s while it converts the power row's sine (-0.5 dBFS at 497/1024 fclk,
-64 conversions after eight lead-in ones). The comparators' always-on tails dominate. Each group below was fed
-from its own VDD source, with the ladder on VREFH and VREFL (benches/power_split.sp, the power run):
+On the schematics the macro takes 2.447 mW at tt and 200 MS/s while it converts the power row's sine (-0.5 dBFS
+at 497/1024 fclk, 64 conversions after eight lead-in ones). The drawn core takes more: with the extracted
+escflash_core in place of its schematic the same bench gives 2.56 mW, over the limit of 2.5 mW, and this is the
+figure for the chip. The comparators' always-on tails dominate. Each group below was fed from its own VDD
+source, with the ladder on VREFH and VREFL (benches/power_split.sp, schematics, `signoff sim
+signoff/escflash.toml power_split --corner tt`, 2026-12-24):
 
 | group | cells | power (mW) | share |
 |---|---|---|---|
-| comparators and muxes | escflash_core (six tails, latches, three muxes) | 1.689 | 69.1 % |
+| comparators and muxes | escflash_core (six tails, latches, three muxes) | 1.688 | 69.0 % |
 | bias | escflash_bias | 0.029 | 1.2 % |
 | clock generator and T/H drivers | escflash_clkgen | 0.468 | 19.1 % |
 | track-and-hold | escflash_th (bootstrap) | 0.036 | 1.5 % |
 | decode | escflash_decode | 0.099 | 4.0 % |
 | encoder | escflash_enc | 0.029 | 1.2 % |
-| ladder | VREFH 0.107 mW, VREFL -0.012 mW | 0.095 | 3.9 % |
-| total | | 2.445 | |
+| ladder | VREFH 0.111 mW, VREFL -0.013 mW | 0.098 | 4.0 % |
+| total | | 2.447 | |
 
-- The power bench gives 2.448 mW for the whole macro in the same conditions (2.45 mW in CI). The 3.6 µW
-  difference is the simulator's step control at the converter decks' reltol of 1e-3: with copies of both decks
-  at 1e-4 (2026-12-23 15:54 UTC) the totals agree at 2.446 mW, and no group moves by more than 1 µW.
+- The power bench gives 2.451 mW for the whole macro on the schematics and 2.563 mW with the extracted core
+  (`signoff sim` of the power bench at tt, 2026-12-24, the second through a copy of the configuration that lists
+  the extracted escflash_core and escflash_comp). The 4 µW between the two schematic figures is the simulator's
+  step control at the converter decks' reltol of 1e-3 (copies of both decks at 1e-4 agreed within 1 µW on the
+  circuit of 2026-12-23).
 - The clock generator's share includes the gate charge of everything it drives (T/H switch and its bootstrap,
   mux precharge gates, comparator clocks, the decode and encoder clocks).
 - VREFL takes current back from the ladder, so its figure is negative. VIN and CLK deliver 0.008 mW and

@@ -618,31 +618,34 @@ the corners, and the four locked corners hold fast only with -40 C.
   ff at one supply) remains, the fast corner gains 3 mV, and the T/H would need a reference pin. A single
   compensating node pulled between VREFH and VDD was worse: its NMOS to VREFH sits at threshold at ss and left a
   settling error of 0.15 LSB.
-- *Attempt 3, adopted: R/S inverters skewed low.* MIAP and MIBP 1.5u (2u), MIAN and MIBN 2u (1u), so the common
-  fall of SA and SB leaves R and S low and OUT follows the winning side. The comparator's other devices and its
-  offset are unchanged.
+- *Attempt 3, not adopted: R/S inverters skewed low.* MIAP and MIBP 1.5u (2u), MIAN and MIBN 2u (1u), so that the
+  common fall of SA and SB leaves R and S low and OUT follows the winning side. With the end segments of attempt 1
+  the step gave 0 code errors at the four corners and at ff, 1.32 V, 105 C, and transition 4 from below moved to
+  between +9.5 and +10 mV there (from above +6 to +8). But the ramp at fast gave 1 code error (`ramp --corner fast
+  --samples 0`): code 5 at the first conversion past transition 4. On that input C1 rose slowly, from 0.3 to 1.2 V
+  over the 150 ps before FRZ's rise, and the decode first selected segment 0. Each change alone kept the ramp at
+  fast right (transition 4 at 4.3125 LSB with the ladder, 4.375 with the inverters), and the skew also raised
+  dr4_freeze at slow from 1 / 2 / 5 to 2 / 5 / 5, so the inverters stay at 2u / 1u. It was drawn (table widths in
+  layout/escflash.tcl; SIGNOFF PASS of signoff/escflash_core.toml) before the ramp was run.
 
-| figure | before | attempts 1 and 3 |
-|---|---|---|
-| `step` code errors at tt / slow / slow_hot / fast | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 |
-| `step` code errors at ff, 1.32 V, 105 C | 1 | 0 |
-| transition 4 from below / from above at ff, 1.32 V, 105 C (scratch decks, mV from the ideal tap) | above +16 / | +9.5 to +10 / +6 to +8 |
-| `comp_coarse` t_coarse at tt / slow / slow_hot / fast (ps) | 295 / 400 / 414 / 223 | 296 / 412 / 425 / 220 |
-| `comp_coarse` t_coarse at tt and fast with 105 C (ps) | 463 / 383 | 307 / 238 |
-| `comp_speed` top / mid / bottom at slow (ps) | 597 / 403 / 426 | 604 / 405 / 461 |
-| `comp_speed` top / mid / bottom at tt (ps) | 357 / 423 / 473 | 318 / 301 / 340 |
-| `comp_speed` top / mid / bottom at slow_hot (ps) | 584 / 526 / 725 | 557 / 425 / 483 |
-| `offset` sigma at vcm 0.075 / 0.25 / 0.425 V, 30 samples at tt (mV) | 6.72 / 2.96 / 2.40 (CI) | 6.69 / 2.94 / 2.39 |
-| `dr4_freeze` wrong codes at taps 4 / 8 / 12, slow | 0 / 1 / 4 | 2 / 5 / 5 (the ladder alone: 1 / 2 / 5) |
-| `power` at tt (mW) | 2.448 | 2.456 |
-| `ramp` at tt without mismatch: transitions 1 and 15 (LSB) | 1.1875 / 14.75 | 0.9375 / 14.9375 |
+| figure | before | attempt 1 (adopted) | attempts 1 and 3 |
+|---|---|---|---|
+| `step` code errors at tt / slow / slow_hot / fast | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 |
+| `step` code errors at ff, 1.32 V, 105 C | 1 | 1 | 0 |
+| transition 4 from below at ff, 1.32 V, 105 C (scratch decks, mV from the ideal tap) | above +16 | +14 to +16 | +9.5 to +10 |
+| `ramp` code errors at fast | 0 | 0 | 1 |
+| `comp_coarse` t_coarse at tt / slow / slow_hot / fast (ps) | 295 / 400 / 414 / 223 | the same | 296 / 412 / 425 / 220 |
+| `comp_coarse` t_coarse at tt and fast with 105 C (ps) | 463 / 383 | the same | 307 / 238 |
+| `comp_speed` top / mid / bottom at slow (ps) | 597 / 403 / 426 | the same | 604 / 405 / 461 |
+| `dr4_freeze` wrong codes at taps 4 / 8 / 12, slow | 0 / 1 / 4 | 1 / 2 / 5 | 2 / 5 / 5 |
 
-- *dr4_freeze moved.* Its test conversions sit within 1 uV of a coarse trip point, and each change moved the count
-  (the ladder alone, which does not touch the coarse path, 0 / 1 / 4 to 1 / 2 / 5). The skewed R/S inverters also
-  hold an undecided output at its old value a little longer at slow, which the freeze latch then takes late at
-  tap 8. The row stays listed with the new figure.
-- *Drawn.* The four inverters' widths changed in layout/escflash.tcl's table; `signoff run
-  signoff/escflash_core.toml`: SIGNOFF PASS (DRC, LVS, core_decisions 0 at the four corners on the extraction,
-  the layout fault caught), cell 19.93 x 70.55 um.
-- Left open: the pedestal's spread over corners (-6 to +6 mV), now the largest part of the offset error at slow
+- *dr4_freeze moved with the ladder.* Its test conversions sit within 1 uV of a coarse trip point. The end
+  segments do not touch the coarse path, yet the count went from 0 / 1 / 4 to 1 / 2 / 5: which of the 56 marginal
+  conversions resolve late follows the exact trip point. The row stays listed with the new figure.
+- *Left open.* codes_step_fast_hot stays unmet with 1 code error after these three attempts. The coarse decision
+  at small overdrive is the open part: with the ladder right and the pedestal at -6 mV, a rising coarse decision
+  at the bottom of the range on a fast, hot die ends before FRZ's rise only from about 9 mV of overdrive (a
+  falling one from about 3 mV), and an input on a coarse trip point can still
+  reach the freeze latch undecided (dr4_freeze). Both belong to the freeze by completion and the comparator's
+  next cut. The pedestal's spread over corners (-6 to +6 mV) is now the largest part of the offset error at slow
   and fast.
