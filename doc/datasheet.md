@@ -62,17 +62,16 @@ runs are:
   clone of commit fcafd71, 2026-12-23 23:48 to 2026-12-24 01:28 UTC. It also confirmed the model and test-logic rows:
   SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
   and 0.117 ns of slack.
-- **ramp**: `signoff sim signoff/escflash.toml ramp --corner tt --samples 0 --out build/doc/sim-ramp`,
-  2026-12-23 15:33 to 15:53 UTC (no mismatch; the same command also runs the ramp at 250 MS/s).
-- **power**: `signoff sim build/doc/escflash.toml power --corner tt` and `... power_split --corner tt`,
-  2026-12-23 15:39 to 15:50 UTC, through a copy of the configuration that adds the power_split bench
-  (`make power-split` runs the same bench).
-- **ramp corners**: `signoff sim -j 2 signoff/escflash.toml ramp --corner slow,slow_hot,fast --samples 0`,
-  2026-12-23 16:18 to 16:53 UTC (no mismatch).
+- **ramp**: `signoff sim -j 6 signoff/escflash.toml ramp --corner tt,slow,slow_hot --samples 0`, 2026-12-24
+  16:05 to 16:20 UTC (no mismatch; the same command also runs each corner at 250 MS/s), on a checkout holding the
+  same circuits; its tt ramp draws the plots below.
+- **ramp fast**: `signoff sim -j 2 signoff/escflash.toml ramp --corner fast --samples 0`, 2026-12-24 15:46 to
+  16:01 UTC, the same circuits.
+- **power**: `signoff sim -j 2 signoff/escflash.toml power power_split --corner tt`, 2026-12-24, and `power`
+  through a copy of the configuration that lists the extracted escflash_core and escflash_comp (`make extract`).
 - **model**: `signoff sim signoff/escflash.toml model_sndr --corner slow --out build/plots/sim-model_sndr`,
-  2026-12-23 17:22 UTC, and `model_levels --corner tt` through a copy of the configuration listing the same
-  cells and benches, 2026-12-23 (both characterise the blocks at their corner, then run the model in Icarus and
-  Verilator, which gave the same codes).
+  2026-12-24 16:13 UTC (it characterises the blocks at slow, then runs the model in Icarus and Verilator, which
+  gave the same codes).
 - **design notes**: the run that the design notes name for that figure.
 
 Acceptance rows of the specification:
@@ -98,20 +97,20 @@ Further figures:
 
 | parameter | figure | corner | source | run |
 |---|---|---|---|---|
-| code errors, ramp without mismatch | 0 (0 at 250 MS/s) | tt | schematic | ramp |
+| code errors, ramp without mismatch | 0 at each corner (at 250 MS/s: 0 at tt and slow_hot, 3 at slow) | each corner | schematic | ramp, ramp fast |
 | DNL, ramp without mismatch | 0.125 LSB (0.125 at 250 MS/s) | tt | schematic | ramp |
-| INL, ramp without mismatch | 0.094 LSB (0.143 at 250 MS/s) | tt | schematic | ramp |
-| offset error (transition 1 against 1 LSB) | +0.1875 LSB (+4.7 mV) at tt, -0.0625 at slow and slow_hot, +0.4375 at fast | each corner | schematic | ramp, ramp corners |
-| full-scale error (transition 15 against 15 LSB) | -0.25 LSB (-6.25 mV) at tt, -0.375 at slow and slow_hot, 0 at fast | each corner | schematic | ramp, ramp corners |
-| gain error (T15 - T1 against 14 LSB) | -0.4375 LSB (-10.9 mV) at tt, -0.3125 at slow and slow_hot, -0.4375 at fast | each corner | schematic | ramp, ramp corners |
+| INL, ramp without mismatch | 0.125 LSB (0.112 at 250 MS/s) | tt | schematic | ramp |
+| offset error (transition 1 against 1 LSB) | -0.0625 LSB (-1.6 mV) at tt, -0.25 at slow and slow_hot, +0.25 at fast | each corner | schematic | ramp, ramp fast |
+| full-scale error (transition 15 against 15 LSB) | -0.0625 LSB (-1.6 mV) at tt, -0.125 at slow, -0.1875 at slow_hot, +0.25 at fast | each corner | schematic | ramp, ramp fast |
+| gain error (T15 - T1 against 14 LSB) | 0 at tt and fast, +0.125 LSB at slow, +0.0625 at slow_hot | each corner | schematic | ramp, ramp fast |
 | CLK's rise to D[3:0] at mid-supply, 10 fF | 250 to 373 ps | tt | schematic | ramp |
 | comparator decision at 1 mV | 357 ps at tt, 597 ps at slow (budget 400) | tt, slow | schematic | CI |
 | coarse decisions at 2.5 mV past the 480 ps window, extracted core | 6 of 6 late (504 to 551 ps) | slow | extracted | design notes (third layout) |
 | wrong decisions of the drawn core on its own | 0 | every corner | extracted | CI (escflash_core.toml) |
 
 The ramp's transitions are found by the histogram method on a grid of 1/16 LSB, so each figure of the ramp is a
-multiple of 0.0625 LSB. The gain error comes mostly from the ladder's end drop: the ladder draws 238 µA (the
-power run), which drops about 6 mV (0.24 LSB) across each 25 ohm reference source.
+multiple of 0.0625 LSB. The offset errors at slow and fast come mostly from the T/H's pedestal, which leaves VH
+5.5 to 5.9 mV above the input at slow and 5.1 to 6.2 mV below it at fast (`th_settle`, 2026-12-24).
 
 These rows of the project's own budgets are unmet:
 
@@ -140,8 +139,8 @@ time constant and pedestal against VH, each comparator's threshold in its surrou
 the fifteen taps), the decision delay t0 + tau ln(V_swing / |overdrive|), the clock phases, the mux time
 constant and the comparator noise. The noise is an estimate from .noise (an input-referred figure over the
 decision's bandwidth, 0.52 mV rms at slow), because ngspice's devices are silent in transient; the model draws
-it as a seeded Gaussian. At slow the characterisation gives offsets of +0.25 to +0.6 mV, a T/H time constant of
-142 to 149 ps and a pedestal of 6.7 to 5.1 mV over the range, t0 193 ps and tau 28 ps (model run).
+it as a seeded Gaussian. At slow the characterisation gives offsets of +0.26 to +0.56 mV, a T/H time constant of
+142 to 148 ps and a pedestal of 6.6 to 5.1 mV over the range, t0 193 ps and tau 28 ps (model run).
 
 - Model levels at tt: the model's fifteen transitions and those of the transistors on the same ramp differ by
   at most one ramp step, 0.0625 LSB (model run; 0.125 LSB with the model's noise on).

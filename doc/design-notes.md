@@ -432,6 +432,9 @@ converter decks' cost per conversion.
 
 CI's landing run of commit 6ccac29 (2026-12-23) passed in 5951 s: under CI's 120 minutes, over the plan's 75.
 
+CI's run of commit a567b2b (2026-12-24, the step at 23 conversions and the row codes_step_fast_hot added) took
+6066 s. Its spec check took 5851 s.
+
 We then looked for a cheaper step control. The step deck (20 conversions, tt) was run on one core with the
 converter decks' options changed in private copies, each against a reference at reltol 1e-4. We compared VH
 200 ps after TRK's fall, VH at CKBF's fall, CKBF's fall and the codes of 18 conversions.
@@ -642,6 +645,14 @@ the corners, and the four locked corners hold fast only with -40 C.
 - *dr4_freeze moved with the ladder.* Its test conversions sit within 1 uV of a coarse trip point. The end
   segments do not touch the coarse path, yet the count went from 0 / 1 / 4 to 1 / 2 / 5: which of the 56 marginal
   conversions resolve late follows the exact trip point. The row stays listed with the new figure.
+- *Missing codes in two mismatch samples.* CI's run of commit a567b2b (2026-12-24, 6066 s, exit 2) failed
+  missing_codes, which was not listed: 2 of the 30 mismatch samples at tt miss a code. Sample 23 never shows code 0:
+  its transition 1 lies at or below the ramp's first input, about 24 mV under the ideal level. Sample 24 never
+  shows code 2: transitions 2 and 3 lie on one level. The same 30 samples missed no code in the clean-clone run of
+  fcafd71, before the end segments lowered the taps near VREFL by up to 3.4 mV. In samples 1 to 24, read from a
+  clean-clone run of the same commit stopped before its end, transition 1 spreads from 0 to 1.44 LSB: the
+  comparator offset at the bottom of the range (offset_sigma, DR10) sets it. The ladder stays;
+  the row is listed as unmet until that offset is met.
 - *Left open.* codes_step_fast_hot stays unmet with 1 code error after these three attempts. The coarse decision
   at small overdrive is the open part: with the ladder right and the pedestal at -6 mV, a rising coarse decision
   at the bottom of the range on a fast, hot die ends before FRZ's rise only from about 9 mV of overdrive (a
