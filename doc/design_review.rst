@@ -5,7 +5,7 @@ One row for each finding of the design review of the plan (DR1 to DR11), of the 
 (DR12 to DR15), of the second review's cases 1 to 4, of the repairs that the corners issue asked for (R1 to
 R6) and of the findings met while closing the corners (F1 to F7) and at ff, 1.32 V, 105 C (F8), in the project's own words. A figure names
 its run: "CI" is ``signoff run -j 8 signoff/escflash.toml`` from ``.ci/run`` on a clean clone of 2026-12-23, 06:25
-to 07:50 UTC (its table is in the README), "earlier CI" the clean-clone run of 00:38 the same day; a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
+to 07:50 UTC, "earlier CI" the clean-clone run of 00:38 the same day; a bench name alone is ``signoff sim signoff/escflash.toml BENCH --corner C`` (or a
 private copy listing the same cells) of the same day. The converter's rows run on schematics: the drawn core
 is checked by ``signoff run signoff/escflash_core.toml`` but not yet simulated in the converter (F4).
 
@@ -54,7 +54,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
      - ``decode_check`` (row decode_errors); ``dr4_freeze``: the converter with its input bisected onto each
        coarse trip point at slow (row dr4_freeze, see F1).
-     - 1 / 1 / 6 wrong of 56 at taps 4 / 8 / 12 at slow (CI; 3 / 0 / 4 in the earlier CI): unmet, listed.
+     - 1 / 2 / 5 wrong of 56 at taps 4 / 8 / 12 at slow (clean-clone CI run of ed7275a, 2026-12-24; 1 / 1 / 6 in
+       CI, 3 / 0 / 4 in the earlier CI): unmet, listed.
    * - DR5
      - Mux settling misses its window.
      - high
@@ -104,15 +105,17 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - In-converter sigma ceiling 3.0 mV.
      - offset_sigma beside the dnl and inl rows in the README table.
-     - Offset sigma 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.19 LSB (3 of 30 over), INL
-       1.17 LSB (7 of 30 over) (clean-clone CI run of commit fcafd71, 2026-12-23 23:48): unmet.
+     - Offset sigma 6.72 / 2.95 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.25 LSB (3 of 30 over), INL
+       1.21 LSB (7 of 30 over), a missing code in 2 of 30 (clean-clone CI run of commit ed7275a, 2026-12-24
+       19:24): unmet.
    * - DR11
      - Simulation time never measured.
      - medium
      - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
        encoder flip-flops of 16 devices.
      - Times in the design notes; CI's wall time printed by ``.ci/run``.
-     - CI 5064 s on 8 cores (earlier CI 4722 s), over the 75-minute ceiling and the 30-minute aim: unmet. A
+     - 5763 s on 8 cores in the clean-clone CI run of ed7275a (2026-12-24; CI 5064 s, earlier CI 4722 s), over
+       the 75-minute ceiling and the 30-minute aim: unmet. A
        ramp about 15 minutes of one core; the decode and encoder lost 74 transistors but the bootstrapped T/H
        added 6 % time points. Trapezoidal integration (30 % faster) failed at fast; the extraction's fingers are
        joined for simulation (layout/merge_fingers.py).
@@ -269,7 +272,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        The bootstrapped T/H's TRK driver brought the macro to 2.56 mW at tt; the bias resistor 53u -> 58u lowers
        the six tails by about 8 % (2.45 mW; 1 mV decision at slow 592 -> 597 ps, ``comp_speed``).
      - ``power`` at tt (row power).
-     - 2.46 mW at tt on the schematics: met; 2.58 mW with the extracted core in place of its schematic, over
+     - 2.45 mW at tt on the schematics: met; 2.56 mW with the extracted core in place of its schematic, over
        the limit (``power`` at tt, the second through a copy of the configuration listing the extracted core,
        2026-12-24).
    * - F6

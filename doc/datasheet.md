@@ -59,8 +59,8 @@ Each figure gives its corner, its source (schematic, extracted layout or model) 
 runs are:
 
 - **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) in `.ci/run` on a clean
-  clone of commit fcafd71, 2026-12-23 23:48 to 2026-12-24 01:28 UTC. It also confirmed the model and test-logic rows:
-  SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
+  clone of commit ed7275a, 2026-12-24 19:24 to 21:00 UTC. It also confirmed the model and test-logic rows:
+  SNDR 25.37 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
   and 0.117 ns of slack.
 - **ramp**: `signoff sim -j 6 signoff/escflash.toml ramp --corner tt,slow,slow_hot --samples 0`, 2026-12-24
   16:05 to 16:20 UTC (no mismatch; the same command also runs each corner at 250 MS/s), on a checkout holding the
@@ -81,17 +81,17 @@ Acceptance rows of the specification:
 | code errors, step at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic |
 | code errors, step at 200 MS/s | 0, extracted core | 11 | tt | extracted core | design notes (third layout) | unmet |
 | code errors, ramp at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic, not run on the extraction |
-| comparator offset sigma | ≤ 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
-| missing codes | 0 in each of 30 samples | 0 | tt, 30 samples | schematic | CI | met |
-| DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (3 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (7 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.50 dB | slow | model | model | met |
-| power at 200 MS/s | ≤ 2.5 mW | 2.45 mW | tt | schematic | CI | met |
+| comparator offset sigma | ≤ 4 mV | 6.72 / 2.95 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
+| missing codes | 0 in each of 30 samples | 1 in 2 of 30 samples (code 0 in one, code 2 in the other) | tt, 30 samples | schematic | CI | unmet |
+| DNL | ≤ 0.9 LSB in each of 30 samples | 1.25 LSB (3 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| INL | ≤ 0.65 LSB in each of 30 samples | 1.21 LSB (7 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.37 dB | slow | model | model, CI | met |
+| power at 200 MS/s | ≤ 2.5 mW | 2.45 mW on the schematics, 2.56 mW with the extracted core | tt | schematic, extracted core | CI, power | met on the schematic; unmet on the extracted core |
 | test-mode thresholds against normal transitions | ≤ 0.2 LSB | 0.0625 LSB | tt | schematic | CI | met |
 | model levels against extracted transistors | ≤ 0.15 LSB | 0.0625 LSB | tt | model against schematic | model | met against the schematic, not yet the extraction |
-| code errors, step at 250 MS/s (stretch) | 0 | 15 | slow | schematic | CI | unmet (printed) |
+| code errors, step at 250 MS/s (stretch) | 0 | 17 | slow | schematic | CI | unmet (printed) |
 | code errors, ramp at 250 MS/s (stretch) | 0 | 3 | slow | schematic | CI | unmet (printed) |
-| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.96 / 2.40 mV | tt, 30 samples | schematic | CI | unmet (printed) |
+| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.95 / 2.40 mV | tt, 30 samples | schematic | CI | unmet (printed) |
 
 Further figures:
 
@@ -116,7 +116,8 @@ These rows of the project's own budgets are unmet:
 
 | row | budget | figure | corner | source | run |
 |---|---|---|---|---|---|
-| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 0 / 1 / 4 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
+| codes_step_fast_hot: the step's code errors at ff, 1.32 V, 105 C, bcs passives | 0 | 1 (code 4 after code 3 reads 3) | fast with 105 C | schematic | CI |
+| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 1 / 2 / 5 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
 | dr7_comp_speed: 1 mV decision at the top of the range | ≤ 400 ps | 597 ps | slow | schematic | CI |
 | decode_errors: decode's Q later than 100 ps after FRZ's rise | 0 | 8 (7 at slow_hot, 0 at tt and fast) | slow | schematic | CI |
 
@@ -191,7 +192,7 @@ All times are in ps. The coarse window (CKBC low) is 398 / 558 / 533 / 312 ps at
 TRK rises only after the selects are off, so VIN never meets a tap: the NMOS side of this break-before-make
 is 54 ps at tt and 36 ps at fast. The worst 10-90 % edge of the phases is 58.0 ps at slow_hot (38.2 at tt).
 
-At slow, a 1 mV fine decision at the top of the range takes 604 ps from CKBF's fall (`comp_speed`, 2026-12-24),
+At slow, a 1 mV fine decision at the top of the range takes 597 ps from CKBF's fall (`comp_speed`, CI),
 so it ends about 2.33 ns after CLK's fall, inside the 2.5 ns hold but later than the plan's 1.6 ns. D[3:0] changes 250 to 373 ps
 after CLK's rise at the source at tt with 10 fF a pin (ramp), and holds from then to the next such change.
 

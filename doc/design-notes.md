@@ -434,6 +434,11 @@ CI's landing run of commit 6ccac29 (2026-12-23) passed in 5951 s: under CI's 120
 
 CI's run of commit a567b2b (2026-12-24, the step at 23 conversions and the row codes_step_fast_hot added) took
 6066 s. Its spec check took 5851 s.
+The clean-clone run of commit ed7275a (2026-12-24, 19:24 to 21:00 UTC, the same circuits) took 5763 s, exit 0,
+its spec check 5581 s. Cost by bench in core-minutes, from each run folder's deck to its log with eight runs
+sharing the machine: ramp 517 (35 runs of 13.5 to 15.8 minutes), offset 55 (93 runs), testmode 28, dr4_freeze 20,
+step 9.5 (six runs of 23 conversions, 1.3 to 1.8 minutes each), decode_check 6, mux_settle 5.5, power 4, the rest
+under 3 each; the project's commands (model_sndr, model_levels, test_logic, flow) are not timed this way.
 
 We then looked for a cheaper step control. The step deck (20 conversions, tt) was run on one core with the
 converter decks' options changed in private copies, each against a reference at reltol 1e-4. We compared VH
