@@ -54,8 +54,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - Each C_k frozen in its own regenerating latch at FRZ (second review, case 1).
      - ``decode_check`` (row decode_errors); ``dr4_freeze``: the converter with its input bisected onto each
        coarse trip point at slow (row dr4_freeze, see F1).
-     - 1 / 2 / 5 wrong of 56 at taps 4 / 8 / 12 at slow (clean-clone CI run of ed7275a, 2026-12-24; 1 / 1 / 6 in
-       CI, 3 / 0 / 4 in the earlier CI): unmet, listed.
+     - 1 / 1 / 6 wrong of 56 at taps 4 / 8 / 12 at slow (CI; 3 / 0 / 4 in the earlier CI): unmet, listed.
    * - DR5
      - Mux settling misses its window.
      - high
@@ -105,17 +104,15 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
      - high
      - In-converter sigma ceiling 3.0 mV.
      - offset_sigma beside the dnl and inl rows in the README table.
-     - Offset sigma 6.72 / 2.95 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.25 LSB (3 of 30 over), INL
-       1.21 LSB (7 of 30 over), a missing code in 2 of 30 (clean-clone CI run of commit ed7275a, 2026-12-24
-       19:24): unmet.
+     - Offset sigma 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V; DNL 1.19 LSB (3 of 30 over), INL
+       1.17 LSB (7 of 30 over) (clean-clone CI run of commit fcafd71, 2026-12-23 23:48): unmet.
    * - DR11
      - Simulation time never measured.
      - medium
      - Converter decks at reltol 1e-3 with KLU and a 100 ps step limit (measured cost 0.03 LSB on VH);
        encoder flip-flops of 16 devices.
      - Times in the design notes; CI's wall time printed by ``.ci/run``.
-     - 5763 s on 8 cores in the clean-clone CI run of ed7275a (2026-12-24; CI 5064 s, earlier CI 4722 s), over
-       the 75-minute ceiling and the 30-minute aim: unmet. A
+     - CI 5064 s on 8 cores (earlier CI 4722 s), over the 75-minute ceiling and the 30-minute aim: unmet. A
        ramp about 15 minutes of one core; the decode and encoder lost 74 transistors but the bootstrapped T/H
        added 6 % time points. Trapezoidal integration (30 % faster) failed at fast; the extraction's fingers are
        joined for simulation (layout/merge_fingers.py).
@@ -315,6 +312,7 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
    * - F8
      - ff, 1.32 V, 105 C: code 4 after code 3 read 3.
      - high
-     - Ladder end segments 25 ohm short; skewed R/S inverters fixed it but broke the ramp at fast.
+     - Three attempts, none kept: shorter ladder end segments (missing codes in mismatch samples), skewed R/S
+       inverters (a ramp error at fast), a pedestal following VDD (needs a reference pin).
      - ``step`` at fast, 105 C (row codes_step_fast_hot).
-     - 1 code error (design notes, 2026-12-24): open.
+     - 1 code error (``step`` run of 2026-12-24 21:13): open, listed.

@@ -23,9 +23,9 @@ C {devices/opin.sym} -400 600 0 0 {name=p16 lab=T14}
 C {devices/opin.sym} -400 640 0 0 {name=p17 lab=T15}
 C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=VSS}
 T {escflash_ladder: 16 rppd segments in series from REFL (tap 0) to REFH (tap 16); each segment its own instance, so each draws its own mismatch.} -400 -200 0 0 0.2 0.2 {}
-T {Segment w 11u l 4u: 260 ohm/sq x 4/11 + 70 ohm um / w = 101 ohm typical, 1.56 kohm in all with the end segments (design review DR14: the three muxes} -400 -230 0 0 0.2 0.2 {}
-T {settle on the shared ladder). R1 and R16 are l 2.94u, 25 ohm short of a segment, so that through the 25 ohm reference sources every tap sits on its ideal level (within 0.6 mV at bcs and wcs).} -400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=11.0e-6 l=2.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Segment w 11u l 4u: 260 ohm/sq x 4/11 + 70 ohm um / w = 101 ohm typical, 1.62 kohm in all (design review DR14: the three muxes settle on the} -400 -230 0 0 0.2 0.2 {}
+T {shared ladder, about 0.4 kohm from the middle taps). The end drop through 25 ohm grows to about 6 mV = 0.25 LSB, a gain error (budget move). Area 44 um2 a segment.} -400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=11.0e-6 l=4.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=T1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=REFL}
 T {body to VSS; segment between taps 0 and 1} 40 -60 0 0 0.2 0.2 {}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 260 230 0 0 {name=l28 lab=T13}
 C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=R15 w=11.0e-6 l=4.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l29 lab=T15}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l30 lab=T14}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=R16 w=11.0e-6 l=2.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=R16 w=11.0e-6 l=4.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 170 0 0 {name=l31 lab=REFH}
 C {devices/lab_pin.sym} 780 230 0 0 {name=l32 lab=T15}
 T {body to VSS; segment between taps 15 and 16} 820 140 0 0 0.2 0.2 {}

@@ -49,75 +49,75 @@ impedances.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), slow_hot (ss, 1.08 V,
 105 C, wcs) and fast (ff, 1.32 V, -40 C, bcs). The step is also run at fast with 105 C.
 
-The ladder is matched to reference sources of 25 ohm. Its two end segments are 25 ohm shorter than the others,
-so that each tap sits on its ideal level. A lower source impedance widens the converter's range and a higher one
-narrows it.
-
 ## Electrical characteristics
 
 Each figure gives its corner, its source (schematic, extracted layout or model) and the run that made it. The
 runs are:
 
 - **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) in `.ci/run` on a clean
-  clone of commit ed7275a, 2026-12-24 19:24 to 21:00 UTC. It also confirmed the model and test-logic rows:
-  SNDR 25.37 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
-  and 0.117 ns of slack.
-- **ramp**: `signoff sim -j 6 signoff/escflash.toml ramp --corner tt,slow,slow_hot --samples 0`, 2026-12-24
-  16:05 to 16:20 UTC (no mismatch; the same command also runs each corner at 250 MS/s), on a checkout holding the
-  same circuits; its tt ramp draws the plots below.
-- **ramp fast**: `signoff sim -j 2 signoff/escflash.toml ramp --corner fast --samples 0`, 2026-12-24 15:46 to
-  16:01 UTC, the same circuits.
-- **power**: `signoff sim -j 2 signoff/escflash.toml power power_split --corner tt`, 2026-12-24, and `power`
-  through a copy of the configuration that lists the extracted escflash_core and escflash_comp (`make extract`).
+  clone of commit fcafd71, 2026-12-23 23:48 to 2026-12-24 01:28 UTC. It also confirmed the model and test-logic rows:
+  SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
+  and 0.117 ns of slack. That commit holds the macro's present circuits; the step has since grown to 23
+  conversions (step run).
+- **ramp**: `signoff sim signoff/escflash.toml ramp --corner tt --samples 0 --out build/doc/sim-ramp`,
+  2026-12-23 15:33 to 15:53 UTC (no mismatch; the same command also runs the ramp at 250 MS/s).
+- **step**: `signoff sim signoff/escflash.toml step` at tt, slow, slow_hot and fast, at fast with `--at temp=105`
+  and at slow with `--at fclk=250e6`, 2026-12-24 21:13 UTC (the step of 23 conversions).
+- **power**: `signoff sim build/doc/escflash.toml power --corner tt` and `... power_split --corner tt`,
+  2026-12-23 15:39 to 15:50 UTC, through a copy of the configuration that adds the power_split bench
+  (`make power-split` runs the same bench).
+- **ramp corners**: `signoff sim -j 2 signoff/escflash.toml ramp --corner slow,slow_hot,fast --samples 0`,
+  2026-12-23 16:18 to 16:53 UTC (no mismatch).
 - **model**: `signoff sim signoff/escflash.toml model_sndr --corner slow --out build/plots/sim-model_sndr`,
-  2026-12-24 16:13 UTC (it characterises the blocks at slow, then runs the model in Icarus and Verilator, which
-  gave the same codes).
+  2026-12-23 17:22 UTC, and `model_levels --corner tt` through a copy of the configuration listing the same
+  cells and benches, 2026-12-23 (both characterise the blocks at their corner, then run the model in Icarus and
+  Verilator, which gave the same codes).
 - **design notes**: the run that the design notes name for that figure.
 
 Acceptance rows of the specification:
 
 | parameter | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| code errors, step at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic |
+| code errors, step at 200 MS/s | 0, extracted core | 0 | every corner | schematic | step | met on the schematic |
 | code errors, step at 200 MS/s | 0, extracted core | 11 | tt | extracted core | design notes (third layout) | unmet |
 | code errors, ramp at 200 MS/s | 0, extracted core | 0 | every corner | schematic | CI | met on the schematic, not run on the extraction |
-| comparator offset sigma | ≤ 4 mV | 6.72 / 2.95 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
-| missing codes | 0 in each of 30 samples | 1 in 2 of 30 samples (code 0 in one, code 2 in the other) | tt, 30 samples | schematic | CI | unmet |
-| DNL | ≤ 0.9 LSB in each of 30 samples | 1.25 LSB (3 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| INL | ≤ 0.65 LSB in each of 30 samples | 1.21 LSB (7 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
-| SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.37 dB | slow | model | model, CI | met |
+| comparator offset sigma | ≤ 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V | tt, 30 samples | schematic | CI | unmet at 0.075 V |
+| missing codes | 0 in each of 30 samples | 0 | tt, 30 samples | schematic | CI | met |
+| DNL | ≤ 0.9 LSB in each of 30 samples | 1.19 LSB (3 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| INL | ≤ 0.65 LSB in each of 30 samples | 1.17 LSB (7 of 30 samples over) | tt, 30 samples | schematic | CI | unmet |
+| SNDR, -0.5 dBFS at 97.07 MHz | ≥ 23 dB | 25.50 dB | slow | model | model | met |
 | power at 200 MS/s | ≤ 2.5 mW | 2.45 mW on the schematics, 2.56 mW with the extracted core | tt | schematic, extracted core | CI, power | met on the schematic; unmet on the extracted core |
 | test-mode thresholds against normal transitions | ≤ 0.2 LSB | 0.0625 LSB | tt | schematic | CI | met |
 | model levels against extracted transistors | ≤ 0.15 LSB | 0.0625 LSB | tt | model against schematic | model | met against the schematic, not yet the extraction |
-| code errors, step at 250 MS/s (stretch) | 0 | 17 | slow | schematic | CI | unmet (printed) |
+| code errors, step at 250 MS/s (stretch) | 0 | 18 | slow | schematic | step | unmet (printed) |
 | code errors, ramp at 250 MS/s (stretch) | 0 | 3 | slow | schematic | CI | unmet (printed) |
-| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.95 / 2.40 mV | tt, 30 samples | schematic | CI | unmet (printed) |
+| comparator offset sigma (stretch) | ≤ 2.5 mV | 6.72 / 2.96 / 2.40 mV | tt, 30 samples | schematic | CI | unmet (printed) |
 
 Further figures:
 
 | parameter | figure | corner | source | run |
 |---|---|---|---|---|
-| code errors, ramp without mismatch | 0 at each corner (at 250 MS/s: 0 at tt and slow_hot, 3 at slow) | each corner | schematic | ramp, ramp fast |
+| code errors, ramp without mismatch | 0 (0 at 250 MS/s) | tt | schematic | ramp |
 | DNL, ramp without mismatch | 0.125 LSB (0.125 at 250 MS/s) | tt | schematic | ramp |
-| INL, ramp without mismatch | 0.125 LSB (0.112 at 250 MS/s) | tt | schematic | ramp |
-| offset error (transition 1 against 1 LSB) | -0.0625 LSB (-1.6 mV) at tt, -0.25 at slow and slow_hot, +0.25 at fast | each corner | schematic | ramp, ramp fast |
-| full-scale error (transition 15 against 15 LSB) | -0.0625 LSB (-1.6 mV) at tt, -0.125 at slow, -0.1875 at slow_hot, +0.25 at fast | each corner | schematic | ramp, ramp fast |
-| gain error (T15 - T1 against 14 LSB) | 0 at tt and fast, +0.125 LSB at slow, +0.0625 at slow_hot | each corner | schematic | ramp, ramp fast |
+| INL, ramp without mismatch | 0.094 LSB (0.143 at 250 MS/s) | tt | schematic | ramp |
+| offset error (transition 1 against 1 LSB) | +0.1875 LSB (+4.7 mV) at tt, -0.0625 at slow and slow_hot, +0.4375 at fast | each corner | schematic | ramp, ramp corners |
+| full-scale error (transition 15 against 15 LSB) | -0.25 LSB (-6.25 mV) at tt, -0.375 at slow and slow_hot, 0 at fast | each corner | schematic | ramp, ramp corners |
+| gain error (T15 - T1 against 14 LSB) | -0.4375 LSB (-10.9 mV) at tt, -0.3125 at slow and slow_hot, -0.4375 at fast | each corner | schematic | ramp, ramp corners |
 | CLK's rise to D[3:0] at mid-supply, 10 fF | 250 to 373 ps | tt | schematic | ramp |
 | comparator decision at 1 mV | 357 ps at tt, 597 ps at slow (budget 400) | tt, slow | schematic | CI |
 | coarse decisions at 2.5 mV past the 480 ps window, extracted core | 6 of 6 late (504 to 551 ps) | slow | extracted | design notes (third layout) |
 | wrong decisions of the drawn core on its own | 0 | every corner | extracted | CI (escflash_core.toml) |
 
 The ramp's transitions are found by the histogram method on a grid of 1/16 LSB, so each figure of the ramp is a
-multiple of 0.0625 LSB. The offset errors at slow and fast come mostly from the T/H's pedestal, which leaves VH
-5.5 to 5.9 mV above the input at slow and 5.1 to 6.2 mV below it at fast (`th_settle`, 2026-12-24).
+multiple of 0.0625 LSB. The gain error comes mostly from the ladder's end drop: the ladder draws 238 µA (the
+power run), which drops about 6 mV (0.24 LSB) across each 25 ohm reference source.
 
 These rows of the project's own budgets are unmet:
 
 | row | budget | figure | corner | source | run |
 |---|---|---|---|---|---|
-| codes_step_fast_hot: the step's code errors at ff, 1.32 V, 105 C, bcs passives | 0 | 1 (code 4 after code 3 reads 3) | fast with 105 C | schematic | CI |
-| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 1 / 2 / 5 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
+| codes_step_fast_hot: the step's code errors at ff, 1.32 V, 105 C, bcs passives | 0 | 1 (code 4 after code 3 reads 3) | fast with 105 C | schematic | step |
+| dr4_freeze: input on a coarse trip point gives a code other than 4k-1 or 4k | 0 | 0 / 1 / 4 of 56 test conversions at taps 4 / 8 / 12 | slow | schematic | CI |
 | dr7_comp_speed: 1 mV decision at the top of the range | ≤ 400 ps | 597 ps | slow | schematic | CI |
 | decode_errors: decode's Q later than 100 ps after FRZ's rise | 0 | 8 (7 at slow_hot, 0 at tt and fast) | slow | schematic | CI |
 
@@ -140,8 +140,8 @@ time constant and pedestal against VH, each comparator's threshold in its surrou
 the fifteen taps), the decision delay t0 + tau ln(V_swing / |overdrive|), the clock phases, the mux time
 constant and the comparator noise. The noise is an estimate from .noise (an input-referred figure over the
 decision's bandwidth, 0.52 mV rms at slow), because ngspice's devices are silent in transient; the model draws
-it as a seeded Gaussian. At slow the characterisation gives offsets of +0.26 to +0.56 mV, a T/H time constant of
-142 to 148 ps and a pedestal of 6.6 to 5.1 mV over the range, t0 193 ps and tau 28 ps (model run).
+it as a seeded Gaussian. At slow the characterisation gives offsets of +0.25 to +0.6 mV, a T/H time constant of
+142 to 149 ps and a pedestal of 6.7 to 5.1 mV over the range, t0 193 ps and tau 28 ps (model run).
 
 - Model levels at tt: the model's fifteen transitions and those of the transistors on the same ramp differ by
   at most one ramp step, 0.0625 LSB (model run; 0.125 LSB with the model's noise on).
@@ -192,8 +192,8 @@ All times are in ps. The coarse window (CKBC low) is 398 / 558 / 533 / 312 ps at
 TRK rises only after the selects are off, so VIN never meets a tap: the NMOS side of this break-before-make
 is 54 ps at tt and 36 ps at fast. The worst 10-90 % edge of the phases is 58.0 ps at slow_hot (38.2 at tt).
 
-At slow, a 1 mV fine decision at the top of the range takes 597 ps from CKBF's fall (`comp_speed`, CI),
-so it ends about 2.33 ns after CLK's fall, inside the 2.5 ns hold but later than the plan's 1.6 ns. D[3:0] changes 250 to 373 ps
+At slow, a 1 mV fine decision at the top of the range takes 597 ps from CKBF's fall (CI), so it ends about
+2.33 ns after CLK's fall, inside the 2.5 ns hold but later than the plan's 1.6 ns. D[3:0] changes 250 to 373 ps
 after CLK's rise at the source at tt with 10 fF a pin (ramp), and holds from then to the next such change.
 
 Codes are valid once the comparators' bias node VBP has settled after VDD comes up. After a fast supply step the
@@ -256,29 +256,28 @@ rise and TEST and SEG set up 0.3 ns before CLK's fall.
 
 ## Power
 
-On the schematics the macro takes 2.447 mW at tt and 200 MS/s while it converts the power row's sine (-0.5 dBFS
+On the schematics the macro takes 2.445 mW at tt and 200 MS/s while it converts the power row's sine (-0.5 dBFS
 at 497/1024 fclk, 64 conversions after eight lead-in ones). The drawn core takes more: with the extracted
 escflash_core in place of its schematic the same bench gives 2.56 mW, over the limit of 2.5 mW, and this is the
-figure for the chip. The comparators' always-on tails dominate. Each group below was fed from its own VDD
-source, with the ladder on VREFH and VREFL (benches/power_split.sp, schematics, `signoff sim
-signoff/escflash.toml power_split --corner tt`, 2026-12-24):
+figure for the chip. The comparators' always-on tails dominate. Each group below was fed
+from its own VDD source, with the ladder on VREFH and VREFL (benches/power_split.sp, the power run):
 
 | group | cells | power (mW) | share |
 |---|---|---|---|
-| comparators and muxes | escflash_core (six tails, latches, three muxes) | 1.688 | 69.0 % |
+| comparators and muxes | escflash_core (six tails, latches, three muxes) | 1.689 | 69.1 % |
 | bias | escflash_bias | 0.029 | 1.2 % |
 | clock generator and T/H drivers | escflash_clkgen | 0.468 | 19.1 % |
 | track-and-hold | escflash_th (bootstrap) | 0.036 | 1.5 % |
 | decode | escflash_decode | 0.099 | 4.0 % |
 | encoder | escflash_enc | 0.029 | 1.2 % |
-| ladder | VREFH 0.111 mW, VREFL -0.013 mW | 0.098 | 4.0 % |
-| total | | 2.447 | |
+| ladder | VREFH 0.107 mW, VREFL -0.012 mW | 0.095 | 3.9 % |
+| total | | 2.445 | |
 
-- The power bench gives 2.451 mW for the whole macro on the schematics and 2.563 mW with the extracted core
-  (`signoff sim` of the power bench at tt, 2026-12-24, the second through a copy of the configuration that lists
-  the extracted escflash_core and escflash_comp). The 4 µW between the two schematic figures is the simulator's
-  step control at the converter decks' reltol of 1e-3 (copies of both decks at 1e-4 agreed within 1 µW on the
-  circuit of 2026-12-23).
+- The power bench gives 2.448 mW for the whole macro in the same conditions (2.45 mW in CI, 2.448 mW again on
+  2026-12-24), and 2.56 mW with the extracted core (`signoff sim` of the power bench at tt, 2026-12-24, through a
+  copy of the configuration that lists the extracted escflash_core and escflash_comp, `make extract`). The 3.6 µW
+  difference is the simulator's step control at the converter decks' reltol of 1e-3: with copies of both decks
+  at 1e-4 (2026-12-23 15:54 UTC) the totals agree at 2.446 mW, and no group moves by more than 1 µW.
 - The clock generator's share includes the gate charge of everything it drives (T/H switch and its bootstrap,
   mux precharge gates, comparator clocks, the decode and encoder clocks).
 - VREFL takes current back from the ladder, so its figure is negative. VIN and CLK deliver 0.008 mW and

@@ -432,14 +432,6 @@ converter decks' cost per conversion.
 
 CI's landing run of commit 6ccac29 (2026-12-23) passed in 5951 s: under CI's 120 minutes, over the plan's 75.
 
-CI's run of commit a567b2b (2026-12-24, the step at 23 conversions and the row codes_step_fast_hot added) took
-6066 s. Its spec check took 5851 s.
-The clean-clone run of commit ed7275a (2026-12-24, 19:24 to 21:00 UTC, the same circuits) took 5763 s, exit 0,
-its spec check 5581 s. Cost by bench in core-minutes, from each run folder's deck to its log with eight runs
-sharing the machine: ramp 517 (35 runs of 13.5 to 15.8 minutes), offset 55 (93 runs), testmode 28, dr4_freeze 20,
-step 9.5 (six runs of 23 conversions, 1.3 to 1.8 minutes each), decode_check 6, mux_settle 5.5, power 4, the rest
-under 3 each; the project's commands (model_sndr, model_levels, test_logic, flow) are not timed this way.
-
 We then looked for a cheaper step control. The step deck (20 conversions, tt) was run on one core with the
 converter decks' options changed in private copies, each against a reference at reltol 1e-4. We compared VH
 200 ps after TRK's fall, VH at CKBF's fall, CKBF's fall and the codes of 18 conversions.
@@ -461,6 +453,14 @@ evaluation and another 14 % in its pow, log and exp calls: a conversion costs in
 and their Newton iterations (about 3.9 per time point, a quarter of the time points rejected by the truncation
 error). The converter has 574 transistors: comparators 264, decode 134, encoder 82, clock generator 64, muxes 45,
 T/H 14. The lever left is the transistor count of the comparator's fifth cut, the decode and the encoder.
+
+CI's run of commit a567b2b and the clean-clone run of commit ed7275a (2026-12-24, both with the step at 23
+conversions, the row codes_step_fast_hot and the shorter ladder end segments of attempt 1 below) took 6066 s and
+5763 s; the latter's spec check took 5581 s. Cost by bench in the latter, in core-minutes from each run folder's
+deck to its log with eight runs sharing the machine: ramp 517 (35 runs of 13.5 to 15.8 minutes), offset 55 (93
+runs), testmode 28, dr4_freeze 20, step 9.5 (six runs of 23 conversions, 1.3 to 1.8 minutes each), decode_check
+6, mux_settle 5.5, power 4, the rest under 3 each; the project's commands (model_sndr, model_levels, test_logic,
+flow) are not timed this way.
 
 **core_taps' operating point.** signoff noted that the core's bench reached its operating point only by
 ngspice's transient fallback. At slow and fast the gmin and source stepping failed even with the decision
@@ -614,10 +614,11 @@ the corners, and the four locked corners hold fast only with -40 C.
   window is 328 ps and 399 ps there (`clkgen_timing`). Inside the window SA and SB first fell together, to about
   0.5 V, as LA and LB rose past the low NMOS threshold, and R = not SA stayed high until the losing latch node
   had fallen back; OUT can rise only once R is low.
-- *Attempt 1, adopted: the ladder's end segments.* R1 and R16 are 2.94 um long, 25 ohm short of a segment, so
-  that through the reference sources every tap sits on its ideal level. A DC deck of the ladder puts taps 1 and
-  15 within 0.006 mV of ideal at tt, 0.59 mV at bcs and 0.50 mV at wcs (6 mV before). Transition 4 from below at
-  ff, 1.32 V, 105 C moved to between +14 and +16 mV; the step still gave 1 code error there.
+- *Attempt 1, not adopted: the ladder's end segments.* R1 and R16 2.94 um long, 25 ohm short of a segment, so
+  that through the reference sources every tap sits on its ideal level. A DC deck of the ladder put taps 1 and
+  15 within 0.006 mV of ideal at tt, 0.59 mV at bcs and 0.50 mV at wcs (6 mV with the equal segments). Transition
+  4 from below at ff, 1.32 V, 105 C moved to between +14 and +16 mV; the step still gave 1 code error there. It
+  was committed, and CI then showed what it cost (below): the ladder is back to sixteen equal segments.
 - *Attempt 2, not adopted: a pedestal that follows the supply.* With its compensation capacitor removed, the
   switch's charge leaves -25.5 mV at tt, -18.4 at slow, -34.5 at fast and -23.4 at ff, 1.08 V, 105 C, the same
   at -40 and 105 C (copies of `th_settle`): about 35 to 39 mV a volt of VDD, as VDD - 0.47 V, where the
@@ -636,7 +637,7 @@ the corners, and the four locked corners hold fast only with -40 C.
   dr4_freeze at slow from 1 / 2 / 5 to 2 / 5 / 5, so the inverters stay at 2u / 1u. It was drawn (table widths in
   layout/escflash.tcl; SIGNOFF PASS of signoff/escflash_core.toml) before the ramp was run.
 
-| figure | before | attempt 1 (adopted) | attempts 1 and 3 |
+| figure | before (now) | attempt 1 | attempts 1 and 3 |
 |---|---|---|---|
 | `step` code errors at tt / slow / slow_hot / fast | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 |
 | `step` code errors at ff, 1.32 V, 105 C | 1 | 1 | 0 |
@@ -649,19 +650,23 @@ the corners, and the four locked corners hold fast only with -40 C.
 
 - *dr4_freeze moved with the ladder.* Its test conversions sit within 1 uV of a coarse trip point. The end
   segments do not touch the coarse path, yet the count went from 0 / 1 / 4 to 1 / 2 / 5: which of the 56 marginal
-  conversions resolve late follows the exact trip point. The row stays listed with the new figure.
-- *Missing codes in two mismatch samples.* CI's run of commit a567b2b (2026-12-24, 6066 s, exit 2) failed
-  missing_codes, which was not listed: 2 of the 30 mismatch samples at tt miss a code. Sample 23 never shows code 0:
-  its transition 1 lies at or below the ramp's first input, about 24 mV under the ideal level. Sample 24 never
-  shows code 2: transitions 2 and 3 lie on one level. The same 30 samples missed no code in the clean-clone run of
-  fcafd71, before the end segments lowered the taps near VREFL by up to 3.4 mV. In samples 1 to 24, read from a
-  clean-clone run of the same commit stopped before its end, transition 1 spreads from 0 to 1.44 LSB: the
-  comparator offset at the bottom of the range (offset_sigma, DR10) sets it. The ladder stays;
-  the row is listed as unmet until that offset is met.
+  conversions resolve late follows the exact trip point.
+- *Missing codes in two mismatch samples, attempt 1 withdrawn.* CI's run of commit a567b2b (2026-12-24, 6066 s,
+  exit 2) failed missing_codes, a row that had held: 2 of the 30 mismatch samples at tt missed a code. Sample 23
+  never showed code 0 (its transition 1 at or below the ramp's first input, about 24 mV under the ideal level),
+  sample 24 never showed code 2 (transitions 2 and 3 on one level). The same 30 samples missed no code in the
+  clean-clone run of fcafd71, before the end segments lowered the taps near VREFL by up to 3.4 mV. DNL went from
+  1.19 to 1.25 LSB and INL from 1.17 to 1.21 LSB (clean-clone run of ed7275a, the same circuits), and dr4_freeze
+  from 0 / 1 / 4 to 1 / 2 / 5. The spread of transition 1 over the samples (0 to 1.44 LSB in samples 1 to 24) is
+  the comparator offset at the bottom of the range (offset_sigma, DR10). A fix that breaks a row that held and
+  worsens a listed miss is left out, so R1 and R16 are 4 um again, and the documents' plots and ramp figures are
+  again those of the runs of 2026-12-23 on the same circuits. With the equal segments and the longer step, `step` at tt, slow, slow_hot and
+  fast gives 0 code errors, at fast with 105 C 1, and at slow with 250 MS/s 18 (stretch); `power` gives 2.448 mW on
+  the schematics and 2.5635 mW with the extracted core (2026-12-24, 21:13 UTC).
 - *Left open.* codes_step_fast_hot stays unmet with 1 code error after these three attempts. The coarse decision
-  at small overdrive is the open part: with the ladder right and the pedestal at -6 mV, a rising coarse decision
+  at small overdrive is the open part: with the pedestal at -6 mV, a rising coarse decision
   at the bottom of the range on a fast, hot die ends before FRZ's rise only from about 9 mV of overdrive (a
   falling one from about 3 mV), and an input on a coarse trip point can still
   reach the freeze latch undecided (dr4_freeze). Both belong to the freeze by completion and the comparator's
-  next cut. The pedestal's spread over corners (-6 to +6 mV) is now the largest part of the offset error at slow
-  and fast.
+  next cut. The offset error at slow and fast is mostly the pedestal's spread over corners (-6 to +6 mV) with the
+  ladder's end drop.
