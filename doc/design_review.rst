@@ -310,9 +310,8 @@ Severity: *high* gives wrong codes; *medium* eats a limit's margin; *low* costs 
        2.85 mV. Extracted: 496 ps at slow. Fourth cut on main (CI run of fcafd71): 597 ps, 6.72 mV at 0.075 V.
        Open.
    * - F8
-     - ff, 1.32 V, 105 C: code 4 after code 3 read 3.
+     - ff, 1.32 V, 105 C: code 4 after code 3 reads 3.
      - high
-     - Three attempts, none kept: shorter ladder end segments (missing codes in mismatch samples), skewed R/S
-       inverters (a ramp error at fast), a pedestal following VDD (needs a reference pin).
+     - Three attempts, none kept (design notes).
      - ``step`` at fast, 105 C (row codes_step_fast_hot).
-     - 1 code error (``step`` run of 2026-12-24 21:13): open, listed.
+     - 1 code error (2026-12-24): open, listed.

@@ -41,12 +41,10 @@ each budget moved and the crossings; the design-review findings and their runs a
 
 ## Results
 
-From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone of commit fcafd71, 2026-12-23 23:48 to
-2026-12-24 01:28 UTC: exit 0, SIGNOFF OPEN (every failing item on the pending list), every planted fault caught, and
-`signoff/escflash_core.toml` SIGNOFF PASS. Its wall time was 6020 s, with two design runs sharing the 8 cores; the
-landing run of commit 6ccac29 took 5951 s. That commit holds the present circuits; the step has since grown to 23
-conversions, and its rows come from `signoff sim signoff/escflash.toml step` at the four corners, at fast with
-`--at temp=105` and at slow with `--at fclk=250e6` (2026-12-24 21:13 UTC; "step run" below). Every converter row is on the **schematics**: the core is drawn and
+From `signoff run -j 8 signoff/escflash.toml` in `.ci/run` on a clean clone of commit 4094163, 2026-12-24 21:26 to
+23:03 UTC: exit 0, SIGNOFF OPEN (every failing item on the pending list), every planted fault caught, and
+`signoff/escflash_core.toml` SIGNOFF PASS. Its wall time was 5798 s on 8 cores. Every converter row is on the
+**schematics**: the core is drawn and
 checked on its own (DRC and LVS clean, core_decisions 0 wrong decisions at all four corners on the **extracted**
 core), but the converter does not simulate its extraction yet (pending: extracted_core; 11 code errors at tt in
 the step on the third layout's extraction). Worst figure and where it occurs; pending rows are in
@@ -54,7 +52,7 @@ signoff/pending with their reasons.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| codes_step | 0 | 0 code errors | every corner (schematic, step run) | met |
+| codes_step | 0 | 0 code errors | every corner (schematic) | met |
 | codes_ramp | 0 | 0 code errors | every corner (schematic) | met |
 | offset_sigma | <= 4 mV | 6.72 / 2.96 / 2.40 mV at vcm 0.075 / 0.25 / 0.425 V, mean -1.85 / -0.94 / -0.60 mV | tt, 30 samples (schematic) | pending |
 | missing_codes | 0 | 0 in each of 30 samples | tt, 30 samples (schematic) | met |
@@ -67,11 +65,11 @@ signoff/pending with their reasons.
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD flow | met |
 | flow_slack_slow, flow_slack_fast | >= 0 ns | 0.387 ns, 0.117 ns (both hold) | slow and fast Liberty, 5 % derate | met |
-| codes_step_250 (stretch) | 0 | 18 (step run) | slow, 250 MS/s | printed |
+| codes_step_250 (stretch) | 0 | 18 | slow, 250 MS/s | printed |
 | codes_ramp_250 (stretch) | 0 | 3 | slow, 250 MS/s | printed |
 | core_decisions (escflash_core.toml) | 0 | 0 wrong decisions | every corner (extracted) | met |
-| codes_step_fast_hot (project) | 0 | 1 (code 4 after code 3 reads 3) | ff, 1.32 V, 105 C, bcs (schematic, step run) | pending |
-| dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic, step run) | met |
+| codes_step_fast_hot (project) | 0 | 1 (code 4 after code 3 reads 3) | ff, 1.32 V, 105 C, bcs (schematic) | pending |
+| dr1_vh_kick (project) | <= 0.05 LSB | 0.047 LSB | tt (schematic) | met |
 | dr3_memory (project) | <= 0.05 LSB | 0.011 LSB | tt (schematic) | met |
 | dr4_freeze (project) | 0 | 4 of 56 wrong at tap 12 (0 at tap 4, 1 at tap 8; 1 / 1 / 6 in the run of 06:25) | slow (schematic) | pending |
 | dr5_mux_settle (project) | <= 0.1 LSB | 0.087 LSB (0.070 tt, 0.054 slow, 0.060 slow_hot) | fast (schematic) | met |
@@ -105,7 +103,7 @@ Set-up and tests on a fresh machine (CI: `bash .ci/run`):
     make plots      # a tt ramp and the model's sine into build/plots/, then doc/escflash_*.png (matplotlib)
     make power-split  # the power of each block group at tt (benches/power_split.sp)
 
-`make test` took 100 minutes on 8 cores in the run above (6020 s, against CI's 120 and the plan's 75): the 35 ramps
+`make test` took 97 minutes on 8 cores in the run above (5798 s, against CI's 120 and the plan's 75): the 35 ramps
 dominate, 13.5 to 15.8 minutes of one core each while seven others run (517 core-minutes in the clean-clone run of
 2026-12-24 that the design notes time). `make demo` takes about 15 minutes.
 

@@ -55,17 +55,17 @@ Each figure gives its corner, its source (schematic, extracted layout or model) 
 runs are:
 
 - **CI**: `signoff run -j 8 signoff/escflash.toml` (and `signoff/escflash_core.toml`) in `.ci/run` on a clean
-  clone of commit fcafd71, 2026-12-23 23:48 to 2026-12-24 01:28 UTC. It also confirmed the model and test-logic rows:
+  clone of commit 4094163, 2026-12-24 21:26 to 23:03 UTC. It also confirmed the model and test-logic rows:
   SNDR 25.50 dB, model levels 0.0625 LSB, the logic bench and reset test 0, the flow 0 violations with 0.387 ns
-  and 0.117 ns of slack. That commit holds the macro's present circuits; the step has since grown to 23
-  conversions (step run).
+  and 0.117 ns of slack.
 - **ramp**: `signoff sim signoff/escflash.toml ramp --corner tt --samples 0 --out build/doc/sim-ramp`,
   2026-12-23 15:33 to 15:53 UTC (no mismatch; the same command also runs the ramp at 250 MS/s).
 - **step**: `signoff sim signoff/escflash.toml step` at tt, slow, slow_hot and fast, at fast with `--at temp=105`
   and at slow with `--at fclk=250e6`, 2026-12-24 21:13 UTC (the step of 23 conversions).
 - **power**: `signoff sim build/doc/escflash.toml power --corner tt` and `... power_split --corner tt`,
   2026-12-23 15:39 to 15:50 UTC, through a copy of the configuration that adds the power_split bench
-  (`make power-split` runs the same bench).
+  (`make power-split` runs the same bench). The extracted core's figure is from the power bench at tt through a
+  copy of the configuration that lists the extracted escflash_core and escflash_comp, 2026-12-24 21:13 UTC.
 - **ramp corners**: `signoff sim -j 2 signoff/escflash.toml ramp --corner slow,slow_hot,fast --samples 0`,
   2026-12-23 16:18 to 16:53 UTC (no mismatch).
 - **model**: `signoff sim signoff/escflash.toml model_sndr --corner slow --out build/plots/sim-model_sndr`,
