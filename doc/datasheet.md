@@ -274,8 +274,7 @@ from its own VDD source, with the ladder on VREFH and VREFL (benches/power_split
 | total | | 2.445 | |
 
 - The power bench gives 2.448 mW for the whole macro in the same conditions (2.45 mW in CI, 2.448 mW again on
-  2026-12-24), and 2.56 mW with the extracted core (`signoff sim` of the power bench at tt, 2026-12-24, through a
-  copy of the configuration that lists the extracted escflash_core and escflash_comp, `make extract`). The 3.6 µW
+  2026-12-24). The 3.6 µW
   difference is the simulator's step control at the converter decks' reltol of 1e-3: with copies of both decks
   at 1e-4 (2026-12-23 15:54 UTC) the totals agree at 2.446 mW, and no group moves by more than 1 µW.
 - The clock generator's share includes the gate charge of everything it drives (T/H switch and its bootstrap,
