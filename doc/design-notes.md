@@ -462,6 +462,13 @@ runs), testmode 28, dr4_freeze 20, step 9.5 (six runs of 23 conversions, 1.3 to 
 6, mux_settle 5.5, power 4, the rest under 3 each; the project's commands (model_sndr, model_levels, test_logic,
 flow) are not timed this way.
 
+The largest time step of the converter decks (100 ps) does not set their cost. Private copies of `step` and `ramp`
+with 250 and 500 ps, run through `signoff sim` on 2026-12-25 with three or four runs sharing the machine: the step at
+tt took 85 / 79 / 77 s for 100 / 250 / 500 ps (4406 / 4097 / 4023 time points), the same codes, VH 200 ps after
+TRK's fall within 0.19 mV and TRK's fall within 0.4 ps; at fast with 105 C 81 and 82 s for 100 and 500 ps, the
+same code error; the ramp at tt 918 and 900 s, with the same fifteen transitions, DNL and INL. The time points
+sit at the clock phases' edges, which the largest step does not bound, so the decks keep 100 ps.
+
 **core_taps' operating point.** signoff noted that the core's bench reached its operating point only by
 ngspice's transient fallback. At slow and fast the gmin and source stepping failed even with the decision
 latches started low: with TRK low and the selects off at time zero, the three mux outputs float. Fix: each mux
